@@ -1,0 +1,50 @@
+# Vettle build and sign-off
+
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+RTL := rtl/vettle_count.sv rtl/vettle_ctrl.sv rtl/vettle_logic.sv
+CONFIG := signoff/vettle.toml
+PYTHON ?= python3
+
+.PHONY: all rtl synth sweep test unit signoff pending clean
+
+all: rtl synth
+
+# Icarus image for d_cosim
+rtl: build/rtl/vettle_logic
+
+build/rtl/vettle_logic: $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL)
+
+# Synthesised logic as kit cells for the power bench
+synth: build/power/vettle_logic.sp
+
+build/power/vettle_logic.v: $(RTL) scripts/synth_logic.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/power/synth.log -c scripts/synth_logic.tcl -- $@ > /dev/null
+
+build/power/vettle_logic.sp: build/power/vettle_logic.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_CELLS) $@
+
+# Conversion sweep at typical
+sweep: all
+	signoff sim $(CONFIG) transfer --corner typ | tee build/sweep.log
+	@grep -E "^row |transfer" build/sweep.log > /dev/null
+
+# Tests and sign-off
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all pending
+	signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
+
+clean:
+	rm -rf build

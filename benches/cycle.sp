@@ -1,0 +1,99 @@
+Vettle conversion cycle, fine range, +8 fF
+.include $ROOT/circuits/vettle.sp
+.include $ROOT/benches/logic_cosim.sp
+
+* Conversion timing
+* One settling conversion, then the measured one.
+.param first_strobe=1.037u period=8u
+.param vdd=1.2
+
+* Supplies through their series resistance
+vsupply_a supply_a 0 {vdd}
+rsupply_a supply_a vdda 1
+vsupply_d supply_d 0 {vdd}
+rsupply_d supply_d vddd 1
+vground_a vssa 0 0
+vground_d vssd 0 0
+
+* Reference divider off chip
+rref_top supply_a vref 100k
+rref_bottom vref 0 100k
+
+* Sensor at +8 fF, proof mass at vssa
+cpos inp vssa 274f
+cneg inn vssa 266f
+
+* Clock, strobe and static pins through their source impedance
+vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
+rclk clk_source clk 1k
+vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 0.5n 0.5n 1u {period})
+rstrobe strobe_source strobe 1k
+vrst_n rst_n_source 0 pwl(0 0 0.4u 0 0.401u {vdd})
+rrst_n rst_n_source rst_n 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+rrange high range 1k
+rtrim_3 high trim_3 1k
+rtrim_2 low trim_2 1k
+rtrim_1 low trim_1 1k
+rtrim_0 low trim_0 1k
+
+* Channel
+xchannel vdda vssa vddd vssd inp inn vref clk strobe rst_n range trim_3 trim_2 trim_1 trim_0
++ code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid overflow vettle
+
+* Output pin loads
+ccode_7 code_7 0 50f
+ccode_6 code_6 0 50f
+ccode_5 code_5 0 50f
+ccode_4 code_4 0 50f
+ccode_3 code_3 0 50f
+ccode_2 code_2 0 50f
+ccode_1 code_1 0 50f
+ccode_0 code_0 0 50f
+cvalid valid 0 50f
+coverflow overflow 0 50f
+
+.control
+set num_threads=1
+save v(xchannel.cmp_p) v(xchannel.cmp_n) v(inp) v(inn) v(strobe) v(valid) v(overflow) v(vddd)
++ v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
+tran 5n 17u
+
+* Find the measured conversion
+let half = v(vddd)/2
+let strobe_level = v(strobe)/v(vddd)
+let cmp_n_level = v(xchannel.cmp_n)/v(vddd)
+let cmp_p_level = v(xchannel.cmp_p)/v(vddd)
+let valid_level = v(valid)/v(vddd)
+meas tran strobe_at when strobe_level=0.5 rise=2
+meas tran fired_n when cmp_n_level=0.5 rise=1 from=9.2u
+meas tran fired_p when cmp_p_level=0.5 rise=1 from=9.2u
+meas tran valid_at when valid_level=0.5 rise=1 from=9.2u
+meas tran overflow_after find v(overflow) at=16.9u
+
+* Read its code
+let codev = (v(code_0) gt half) + 2*(v(code_1) gt half) + 4*(v(code_2) gt half) + 8*(v(code_3) gt half)
+let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code_6) gt half) - 128*(v(code_7) gt half)
+meas tran code_fine find codev at=16.9u
+
+* Judge the conversion before timing it
+* The 7 us timeout bounds strobe to reset for any crossing time, so a cycle counts
+* only when both comparators fired in time, valid came with overflow low and the
+* code lies near the ideal 40.
+let timeout_at = strobe_at + 7u
+let converted = (fired_n lt timeout_at) * (fired_p lt timeout_at) * (valid_at lt timeout_at + 0.5u)
+let converted = converted * (overflow_after lt 0.1) * (code_fine ge 28) * (code_fine le 52)
+print converted
+if converted gt 0
+ meas tran reset_p when v(inp)=0.01 fall=1 from=$&valid_at
+ meas tran reset_n when v(inn)=0.01 fall=1 from=$&valid_at
+ let reset_done = reset_p
+ if reset_n gt reset_p
+ let reset_done = reset_n
+ end
+ let cycle_us = (reset_done - strobe_at) * 1e6
+ print cycle_us
+end
+.endc
+.end

@@ -1,0 +1,103 @@
+Vettle bias start-up
+
+* Live windows for the final currents: each comparator tail 0.5 to 1.6 uA, and ib_ring 0.8 to 1.25
+* of the expected 4 x (vdd/2)/R_r. A bias that ends outside them reports the whole time after the
+* 90 percent point as its settling time, so a bias that never starts fails the row.
+
+.param ramp_us=1
+
+* supply ramp from a discharged state
+Vsupply vsrc vssa PWL(0 0 {ramp_us*1u} {vdd})
+Rsupply vsrc vdda 10
+Vidd vdda vdda_bias 0
+Vground vssa 0 0
+
+* outside divider
+Rtop vdda vref 100k
+Rbottom vref vssa 100k
+
+Xbias vdda_bias vssa vref ib_comp_p ib_comp_n ib_ring bias
+
+* wire loads
+XCw1 vref vssa cparasitic c=5f
+XCw2 ib_comp_p vssa cparasitic c=10f
+XCw3 ib_comp_n vssa cparasitic c=10f
+XCw4 ib_ring vssa cparasitic c=20f
+
+* comparator and ring input diodes behind ammeters
+Vcomp_p ib_comp_p load_p 0
+Vcomp_n ib_comp_n load_n 0
+Vring ib_ring load_r 0
+XMload_p load_p load_p vssa vssa sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMload_n load_n load_n vssa vssa sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMload_r load_r load_r vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Keep this resistor the size of R_r in the bias, because it gives the expected ib_ring at the corner.
+Vhalf half vssa {vdd/2}
+XRexpected half vssa vssa rhigh w=0.5u l=370u
+
+.tran 5n {ramp_us*1u + 30u} 0 20n
+
+.control
+set num_threads=1
+run
+
+* take final values
+let last = length(time) - 1
+let vdd_final = v(vsrc)[last]
+let t_end = time[last]
+let i_p = i(vcomp_p)
+let i_n = i(vcomp_n)
+let i_r = i(vring)
+let p_end = i_p[last]
+let n_end = i_n[last]
+let r_end = i_r[last]
+let r_expected = -4 * i(vhalf)[last]
+
+* find the supply at 90 percent
+let below = v(vsrc) lt 0.9 * vdd_final
+let t90 = vecmax(below * time)
+
+* check the live windows
+let live_p = (p_end gt 0.5u) * (p_end lt 1.6u)
+let live_n = (n_end gt 0.5u) * (n_end lt 1.6u)
+let live_r = (r_end gt 0.8 * r_expected) * (r_end lt 1.25 * r_expected)
+let live = live_p * live_n * live_r
+
+* find the last time any current is outside 5 percent of its final value
+let t_out = vecmax((abs(i_p - p_end) gt 0.05 * abs(p_end)) * time)
+let t_out_n = vecmax((abs(i_n - n_end) gt 0.05 * abs(n_end)) * time)
+let t_out_r = vecmax((abs(i_r - r_end) gt 0.05 * abs(r_end)) * time)
+if t_out_n > t_out
+  let t_out = t_out_n
+end
+if t_out_r > t_out
+  let t_out = t_out_r
+end
+let settle = t_out - t90
+if settle < 0
+  let settle = 0
+end
+if live < 0.5
+  let settle = t_end - t90
+end
+
+* report
+let settle_us = settle * 1e6
+let ib_comp_p_ua = p_end * 1e6
+let ib_comp_n_ua = n_end * 1e6
+let ib_ring_ua = r_end * 1e6
+let ib_ring_expected_ua = r_expected * 1e6
+let idd_ua = i(vidd)[last] * 1e6
+let power_uw = idd_ua * vdd_final
+echo "settle_us = $&settle_us"
+echo "live = $&live"
+echo "ib_comp_p_ua = $&ib_comp_p_ua"
+echo "ib_comp_n_ua = $&ib_comp_n_ua"
+echo "ib_ring_ua = $&ib_ring_ua"
+echo "ib_ring_expected_ua = $&ib_ring_expected_ua"
+echo "idd_ua = $&idd_ua"
+echo "power_uw = $&power_uw"
+.endc
+
+.end

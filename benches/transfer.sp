@@ -1,0 +1,143 @@
+Vettle transfer, coarse range, nine steps from -16 to +16 fF
+.include $ROOT/circuits/vettle.sp
+.include $ROOT/benches/logic_cosim.sp
+
+* Conversion timing
+* One settling conversion, then nine steps of 4 fF. The sensor moves at each strobe
+* edge, while rst still holds both nodes at 0 V.
+.param first_strobe=1.037u period=8u
+.param vdd=1.2
+
+* Supplies through their series resistance
+vsupply_a supply_a 0 {vdd}
+rsupply_a supply_a vdda 1
+vsupply_d supply_d 0 {vdd}
+rsupply_d supply_d vddd 1
+vground_a vssa 0 0
+vground_d vssd 0 0
+
+* Reference divider off chip
+rref_top supply_a vref 100k
+rref_bottom vref 0 100k
+
+* Sensor, proof mass at vssa
+cpos inp vssa C='270f + 0.5*(-16f + 4f*max(floor((time - first_strobe + 0.05u)/period) - 1, 0))'
+cneg inn vssa C='270f - 0.5*(-16f + 4f*max(floor((time - first_strobe + 0.05u)/period) - 1, 0))'
+
+* Clock, strobe and static pins through their source impedance
+vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
+rclk clk_source clk 1k
+vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 0.5n 0.5n 1u {period})
+rstrobe strobe_source strobe 1k
+vrst_n rst_n_source 0 pwl(0 0 0.4u 0 0.401u {vdd})
+rrst_n rst_n_source rst_n 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+rrange low range 1k
+rtrim_3 high trim_3 1k
+rtrim_2 low trim_2 1k
+rtrim_1 low trim_1 1k
+rtrim_0 low trim_0 1k
+
+* Channel
+xchannel vdda vssa vddd vssd inp inn vref clk strobe rst_n range trim_3 trim_2 trim_1 trim_0
++ code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid overflow vettle
+
+* Output pin loads
+ccode_7 code_7 0 50f
+ccode_6 code_6 0 50f
+ccode_5 code_5 0 50f
+ccode_4 code_4 0 50f
+ccode_3 code_3 0 50f
+ccode_2 code_2 0 50f
+ccode_1 code_1 0 50f
+ccode_0 code_0 0 50f
+cvalid valid 0 50f
+coverflow overflow 0 50f
+
+.control
+set num_threads=1
+save v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) v(overflow) v(vddd) v(valid)
+tran 5n 81u
+
+* Decode the pins
+let half = v(vddd)/2
+let codev = (v(code_0) gt half) + 2*(v(code_1) gt half) + 4*(v(code_2) gt half) + 8*(v(code_3) gt half)
+let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code_6) gt half) - 128*(v(code_7) gt half)
+let overv = v(overflow) gt half
+
+* Read each code just before the next strobe
+meas tran code_m16 find codev at=16.837u
+meas tran code_m12 find codev at=24.837u
+meas tran code_m8 find codev at=32.837u
+meas tran code_m4 find codev at=40.837u
+meas tran code_0 find codev at=48.837u
+meas tran code_p4 find codev at=56.837u
+meas tran code_p8 find codev at=64.837u
+meas tran code_p12 find codev at=72.837u
+meas tran code_p16 find codev at=80.837u
+
+* Count conversions that flagged overflow
+let overflows = 0
+meas tran overflow_m16 find overv at=16.837u
+let overflows = overflows + overflow_m16
+meas tran overflow_m12 find overv at=24.837u
+let overflows = overflows + overflow_m12
+meas tran overflow_m8 find overv at=32.837u
+let overflows = overflows + overflow_m8
+meas tran overflow_m4 find overv at=40.837u
+let overflows = overflows + overflow_m4
+meas tran overflow_0 find overv at=48.837u
+let overflows = overflows + overflow_0
+meas tran overflow_p4 find overv at=56.837u
+let overflows = overflows + overflow_p4
+meas tran overflow_p8 find overv at=64.837u
+let overflows = overflows + overflow_p8
+meas tran overflow_p12 find overv at=72.837u
+let overflows = overflows + overflow_p12
+meas tran overflow_p16 find overv at=80.837u
+let overflows = overflows + overflow_p16
+
+* Score the sweep
+let codes = vector(9)
+let codes[0] = code_m16
+let codes[1] = code_m12
+let codes[2] = code_m8
+let codes[3] = code_m4
+let codes[4] = code_0
+let codes[5] = code_p4
+let codes[6] = code_p8
+let codes[7] = code_p12
+let codes[8] = code_p16
+let ideal = (vector(9) - 4) * 10
+let errors = abs(codes - ideal)
+let judged = vector(5)
+let judged[0] = errors[0]
+let judged[1] = errors[2]
+let judged[2] = errors[4]
+let judged[3] = errors[6]
+let judged[4] = errors[8]
+let code_error_max = vecmax(judged)
+let sign_errors = 0
+let monotonic_violations = 0
+let step = 0
+while step lt 9
+ if step lt 4
+ let sign_errors = sign_errors + (codes[step] ge 0)
+ end
+ if step gt 4
+ let sign_errors = sign_errors + (codes[step] le 0)
+ end
+ if step gt 0
+ let monotonic_violations = monotonic_violations + (codes[step] le codes[step - 1])
+ end
+ let step = step + 1
+end
+let ends = vector(2)
+let ends[0] = abs(code_m16)
+let ends[1] = abs(code_p16)
+let full_scale_min = vecmin(ends)
+let full_scale_max = vecmax(ends)
+print overflows code_error_max sign_errors monotonic_violations full_scale_min full_scale_max
+.endc
+.end
