@@ -24,13 +24,15 @@ XCw2 ib_comp_p vssa cparasitic c=10f
 XCw3 ib_comp_n vssa cparasitic c=10f
 XCw4 ib_ring vssa cparasitic c=20f
 
-* comparator and ring input diodes behind ammeters
+* comparator and ring input diodes behind ammeters, sized as in the comparator and the ring,
+* with the ring's 2 pF reference capacitor
 Vcomp_p ib_comp_p load_p 0
 Vcomp_n ib_comp_n load_n 0
 Vring ib_ring load_r 0
-XMload_p load_p load_p vssa vssa sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMload_n load_n load_n vssa vssa sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMload_r load_r load_r vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMload_p load_p load_p vssa vssa sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMload_n load_n load_n vssa vssa sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMload_r load_r load_r vssa vssa sg13_lv_nmos w=0.533u l=0.5u as=0.181p ad=0.181p ps=1.75u pd=1.75u
+XCload_r load_r vssa cap_cmim w=36u l=36u
 
 * Keep this resistor the size of R_r in the bias, because it gives the expected ib_ring at the corner.
 Vhalf half vssa {vdd/2}

@@ -3,8 +3,7 @@ Vettle transfer, coarse range, nine steps from -16 to +16 fF
 .include $ROOT/benches/logic_cosim.sp
 
 * Conversion timing
-* One settling conversion, then nine steps of 4 fF. The sensor moves at each strobe
-* edge, while rst still holds both nodes at 0 V.
+* One settling conversion at -16 fF, then nine steps of 4 fF.
 .param first_strobe=1.037u period=8u
 .param vdd=1.2
 
@@ -21,8 +20,31 @@ rref_top supply_a vref 100k
 rref_bottom vref 0 100k
 
 * Sensor, proof mass at vssa
-cpos inp vssa C='270f + 0.5*(-16f + 4f*max(floor((time - first_strobe + 0.05u)/period) - 1, 0))'
-cneg inn vssa C='270f - 0.5*(-16f + 4f*max(floor((time - first_strobe + 0.05u)/period) - 1, 0))'
+* C_p = 262 fF + 2 fF for each closed step and C_n = 278 fF - 2 fF for each, so dC runs from
+* -16 to +16 fF. Each step switches at a strobe edge through a resistor that moves from 10 Ohm
+* to 10 TOhm over 10 ns, while rst holds the node at 0 V, so no charge moves.
+.subckt sensor_step node plate_ground time_switch=1 closing=1
+rswitch node plate R='closing > 0.5 ? pow(10, 13 - 12*min(max((time - time_switch)/10n, 0), 1)) : pow(10, 1 + 12*min(max((time - time_switch)/10n, 0), 1))'
+cstep plate plate_ground 2f
+.ends sensor_step
+cpos inp vssa 262f
+cneg inn vssa 262f
+xpos_1 inp vssa sensor_step time_switch={first_strobe + 2*period} closing=1
+xpos_2 inp vssa sensor_step time_switch={first_strobe + 3*period} closing=1
+xpos_3 inp vssa sensor_step time_switch={first_strobe + 4*period} closing=1
+xpos_4 inp vssa sensor_step time_switch={first_strobe + 5*period} closing=1
+xpos_5 inp vssa sensor_step time_switch={first_strobe + 6*period} closing=1
+xpos_6 inp vssa sensor_step time_switch={first_strobe + 7*period} closing=1
+xpos_7 inp vssa sensor_step time_switch={first_strobe + 8*period} closing=1
+xpos_8 inp vssa sensor_step time_switch={first_strobe + 9*period} closing=1
+xneg_1 inn vssa sensor_step time_switch={first_strobe + 2*period} closing=0
+xneg_2 inn vssa sensor_step time_switch={first_strobe + 3*period} closing=0
+xneg_3 inn vssa sensor_step time_switch={first_strobe + 4*period} closing=0
+xneg_4 inn vssa sensor_step time_switch={first_strobe + 5*period} closing=0
+xneg_5 inn vssa sensor_step time_switch={first_strobe + 6*period} closing=0
+xneg_6 inn vssa sensor_step time_switch={first_strobe + 7*period} closing=0
+xneg_7 inn vssa sensor_step time_switch={first_strobe + 8*period} closing=0
+xneg_8 inn vssa sensor_step time_switch={first_strobe + 9*period} closing=0
 
 * Clock, strobe and static pins through their source impedance
 vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)

@@ -1,0 +1,76 @@
+# Vettle
+
+Vettle is a capacitance-to-digital readout channel for a differential capacitive MEMS accelerometer on IHP SG13G2. It turns the difference between the sensor's two sense capacitors (270 fF common mode, 200 aF per 0.1 g) into a signed 8-bit code at 125 kS/s, in a coarse range of 0.2 g per code over +-8 g or a fine range of 0.1 g per code over +-4 g. It runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is designed at transistor level on the kit's sg13_lv devices, rhigh resistors and MIM capacitors.
+
+A start edge charges both sense nodes through matched rhigh bridges. Two continuous-time comparators fire where each node crosses vref (vdda/2 from an outside divider), so the common-mode capacitance and the supply cancel. The window between the two crossings gates a current-starved ring oscillator, the logic counts both edges of its output, and the order of the crossings gives the sign. The technique follows Lai et al., "A 0.0354 mm2 82 uW 125 KS/s 3-Axis Readout Circuit for Capacitive MEMS Accelerometer", IEEE A-SSCC 2013, Section III.
+
+```
+             vdda                          vddd
+   start ->+------------+  top    +-----------------------------+
+   rst   ->| start      |-------->| vettle_core                 |
+   range ->| driver,    | tap_p/n | bridge_p  4M + 4M  -> inp   |--- sensor C_p
+           | reset sw   |-------->| bridge_n  4M + 4M  -> inn   |--- sensor C_n
+           +------------+ inp/inn | comp_p  comp_n, vref filters|<-- vref
+                                  +--------------+--------------+
+   +-------------+                    cmp_p      |   cmp_n
+   | bias        | ib_comp_p/n   +---------------v----------------+
+   | beta mult.  |-------------->| ring_osc: window gate, freeze, |-- ring_clk
+   | + vref/R_r  |  ib_ring      | 5 starved stages, trim         |
+   +-------------+-------------->+--------------------------------+
+        logic (clk 8 MHz, strobe, ring_clk): sequencer, counters, sign, code
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need the tools below on your PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` by default).
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`. |
+| ngspice 45 with the Icarus bridge (`ivlng`) | Every bench, with the RTL inside through `d_cosim` |
+| Icarus Verilog 13 | The logic image that `d_cosim` runs |
+| Yosys with `read_slang` | The logic as kit cells for the power bench |
+| Python 3 with pytest | Scripts and their tests |
+
+Two commands do the whole set-up on a fresh machine. The first builds the logic and runs a conversion sweep at typical, nine steps from -16 to +16 fF in the coarse range, and prints the codes:
+
+    make sweep
+
+The second builds everything from source and runs the tests and the whole sign-off, as CI does:
+
+    make test
+
+`make test` prints the open items of `signoff/pending` before the sign-off starts. A whole run takes about MINUTES minutes on 8 cores.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda, vssa | supply | Bias, start driver, bridges and comparators, 1.08 to 1.32 V |
+| vddd, vssd | supply | Ring oscillator, interface cells and logic, same rail as vdda |
+| inp, inn | analog | Sense nodes, to the sensor's electrodes (proof mass at vssa) |
+| vref | analog in | vdda/2 from an outside divider of 2 x 100 kOhm |
+| clk | in | 8 MHz |
+| strobe | in | 125 kHz sample strobe, asynchronous to clk |
+| rst_n | in | Asynchronous logic reset, active low |
+| range | in | 0 coarse, 1 fine, captured on the rising strobe edge |
+| trim[3:0] | in | Ring current scale 1 + (k - 8)/32, captured on the rising strobe edge; 4'b1000 is untrimmed |
+| code[7:0] | out | Two's complement, saturates at +-127 |
+| valid | out | High for one clk cycle after every conversion |
+| overflow | out | Count saturated, no second crossing before the 7 us timeout, or a strobe during a conversion |
+
+## Project layout
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One block a file: `bias.sp`, `bridge.sp`, `comparator.sp`, `vettle_core.sp`, `start_driver.sp`, `ring_osc.sp`, and the top level `vettle.sp` |
+| rtl/ | Conversion logic in SystemVerilog: sequencer (`vettle_ctrl.sv`), counters and sign arbiter (`vettle_count.sv`), top (`vettle_logic.sv`) |
+| benches/ | ngspice testbenches, one for each row group, and the `d_cosim` wrapper of the logic |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| scripts/ | Synthesis script and the netlist converter |
+| doc/ | Design review and design notes |
+| tests/ | Tests of the scripts, with their inputs in `tests/cases/` |
