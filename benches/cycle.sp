@@ -4,13 +4,15 @@ Vettle conversion cycle, fine range, +8 fF
 
 * Conversion timing
 * One settling conversion, then the measured one.
-.param first_strobe=1.037u period=8u
+.param first_strobe=4.037u period=8u
 .param vdd=1.2
 
 * Supplies through their series resistance
-vsupply_a supply_a 0 {vdd}
+* Both rails ramp up from 0 V over 1 us, so the operating point is the discharged one and
+* the bias must start by itself, as on silicon.
+vsupply_a supply_a 0 pwl(0 0 1u {vdd})
 rsupply_a supply_a vdda 1
-vsupply_d supply_d 0 {vdd}
+vsupply_d supply_d 0 pwl(0 0 1u {vdd})
 rsupply_d supply_d vddd 1
 vground_a vssa 0 0
 vground_d vssd 0 0
@@ -28,10 +30,10 @@ vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 rclk clk_source clk 1k
 vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 0.5n 0.5n 1u {period})
 rstrobe strobe_source strobe 1k
-vrst_n rst_n_source 0 pwl(0 0 0.4u 0 0.401u {vdd})
+vrst_n rst_n_source 0 pwl(0 0 3u 0 3.001u {vdd})
 rrst_n rst_n_source rst_n 1k
 vlow low 0 0
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1u {vdd})
 rrange high range 1k
 rtrim_3 high trim_3 1k
 rtrim_2 low trim_2 1k
@@ -56,26 +58,31 @@ coverflow overflow 0 50f
 
 .control
 set num_threads=1
+
+* Keep trtol at 2 for the bridges
+* ngspice cuts trtol to 1 once XSPICE devices are present, and the tighter error
+* control stalled some runs at a comparator edge (timestep too small).
+set xtrtol=2
 save v(xchannel.cmp_p) v(xchannel.cmp_n) v(inp) v(inn) v(strobe) v(valid) v(overflow) v(vddd)
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-tran 5n 17u
+tran 5n 20u
 
 * Find the measured conversion
 let half = v(vddd)/2
-let strobe_level = v(strobe)/v(vddd)
-let cmp_n_level = v(xchannel.cmp_n)/v(vddd)
-let cmp_p_level = v(xchannel.cmp_p)/v(vddd)
-let valid_level = v(valid)/v(vddd)
+let strobe_level = v(strobe)/(v(vddd) + 1u)
+let cmp_n_level = v(xchannel.cmp_n)/(v(vddd) + 1u)
+let cmp_p_level = v(xchannel.cmp_p)/(v(vddd) + 1u)
+let valid_level = v(valid)/(v(vddd) + 1u)
 meas tran strobe_at when strobe_level=0.5 rise=2
-meas tran fired_n when cmp_n_level=0.5 rise=1 from=9.2u
-meas tran fired_p when cmp_p_level=0.5 rise=1 from=9.2u
-meas tran valid_at when valid_level=0.5 rise=1 from=9.2u
-meas tran overflow_after find v(overflow) at=16.9u
+meas tran fired_n when cmp_n_level=0.5 rise=1 from=12.200u
+meas tran fired_p when cmp_p_level=0.5 rise=1 from=12.200u
+meas tran valid_at when valid_level=0.5 rise=1 from=12.200u
+meas tran overflow_after find v(overflow) at=19.900u
 
 * Read its code
 let codev = (v(code_0) gt half) + 2*(v(code_1) gt half) + 4*(v(code_2) gt half) + 8*(v(code_3) gt half)
 let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code_6) gt half) - 128*(v(code_7) gt half)
-meas tran code_fine find codev at=16.9u
+meas tran code_fine find codev at=19.900u
 
 * Judge the conversion before timing it
 * The 7 us timeout bounds strobe to reset for any crossing time, so a cycle counts

@@ -16,7 +16,7 @@ Xbias vdda 0 vref comp_p comp_n ring bias
 Vring_closed ring load_ring 0
 XMload_p comp_p comp_p 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMload_n comp_n comp_n 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMload_r load_ring load_ring 0 0 sg13_lv_nmos w=0.533u l=0.5u as=0.181p ad=0.181p ps=1.75u pd=1.75u
+XMload_r load_ring load_ring 0 0 sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XCw2 comp_p 0 cparasitic c=10f
 XCw3 comp_n 0 cparasitic c=10f
 XCw4 ring 0 cparasitic c=20f
@@ -27,7 +27,7 @@ Xloop vdda 0 vref vgn fb vfb open_ring bias_loop
 Vring_open open_ring load_open 0
 XMopen_p open_p open_p 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMopen_n open_n open_n 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMopen_r load_open load_open 0 0 sg13_lv_nmos w=0.533u l=0.5u as=0.181p ad=0.181p ps=1.75u pd=1.75u
+XMopen_r load_open load_open 0 0 sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XCw5 open_p 0 cparasitic c=10f
 XCw6 open_n 0 cparasitic c=10f
 XCw7 open_ring 0 cparasitic c=20f

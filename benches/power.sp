@@ -3,16 +3,18 @@ Vettle average power, coarse range, 8 fF, logic as kit cells
 .include $ROOT/build/power/vettle_logic.sp
 
 * Conversion timing
-* One settling conversion, then two measured periods.
-.param first_strobe=1.037u period=8u
+* Two measured periods, from the first strobe after reset.
+.param first_strobe=4.037u period=8u
 .param vdd=1.2
 
 * Supplies through their series resistance
+* Both rails ramp up from 0 V over 1 us, so the operating point is the discharged one and
+* the bias must start by itself, as on silicon.
 * Ammeters sit after the divider tap, so the off-chip divider is not counted.
-vsupply_a supply_a 0 {vdd}
+vsupply_a supply_a 0 pwl(0 0 1u {vdd})
 vmeter_a supply_a meter_a 0
 rsupply_a meter_a vdda 1
-vsupply_d supply_d 0 {vdd}
+vsupply_d supply_d 0 pwl(0 0 1u {vdd})
 vmeter_d supply_d meter_d 0
 rsupply_d meter_d vddd 1
 vground_a vssa 0 0
@@ -31,10 +33,10 @@ vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 rclk clk_source clk 1k
 vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 0.5n 0.5n 1u {period})
 rstrobe strobe_source strobe 1k
-vrst_n rst_n_source 0 pwl(0 0 0.4u 0 0.401u {vdd})
+vrst_n rst_n_source 0 pwl(0 0 3u 0 3.001u {vdd})
 rrst_n rst_n_source rst_n 1k
 vlow low 0 0
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1u {vdd})
 rrange low range 1k
 rtrim_3 high trim_3 1k
 rtrim_2 low trim_2 1k
@@ -61,11 +63,11 @@ coverflow overflow 0 50f
 set num_threads=1
 save i(vmeter_a) i(vmeter_d) v(supply_a) v(supply_d) v(vddd)
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-tran 5n 25.1u
+tran 20n 20.1u
 
 * Average the two measured periods
 let supply_power = v(supply_a)*i(vmeter_a) + v(supply_d)*i(vmeter_d)
-meas tran power_w avg supply_power from=9.037u to=25.037u
+meas tran power_w avg supply_power from=4.037u to=20.037u
 let average_uw = power_w * 1e6
 print average_uw
 
@@ -73,6 +75,6 @@ print average_uw
 let half = v(vddd)/2
 let codev = (v(code_0) gt half) + 2*(v(code_1) gt half) + 4*(v(code_2) gt half) + 8*(v(code_3) gt half)
 let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code_6) gt half) - 128*(v(code_7) gt half)
-meas tran code_cells find codev at=24.9u
+meas tran code_cells find codev at=19.900u
 .endc
 .end

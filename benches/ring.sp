@@ -7,7 +7,7 @@ Vettle ring oscillator bench
 .param tfree = {tclose+1.02u}
 .param k3 = 1 k2 = 0 k1 = 0 k0 = 0
 
-* Supplies, each through its own meter
+* Feed each supply through its own meter
 Vddd vddd_src 0 {vdd}
 Rddd vddd_src vddd 2
 Vdda vdda_src 0 {vdd}
@@ -15,12 +15,14 @@ Rdda vdda_src vdda 2
 Vlog vlog_src 0 {vdd}
 Rlog vlog_src vlog 2
 
-* ib_ring follows vdda over a kit rhigh, as the bias output does
+* Feed ib_ring as vdda over a kit rhigh, as the bias output does
+* 185 um gives 2.0 uA at typ. The real rhigh gives 1.24 uA at slow and 3.36 uA
+* at fast, more than the plan's estimate there (2.9 uA).
 XRr vdda rr 0 rhigh w=0.5u l=185u
 Vrr rr 0 0
 Fib vdda ib_ring Vrr 1
 
-* Control inputs through kit cells
+* Drive the control inputs through kit cells
 Vrst rst_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 {tfree} 0 {tfree+0.2n} {vdd})
 Varm arm_s 0 pwl(0 0 200n 0 200.2n {vdd} {tfree-10n} {vdd} {tfree-9.8n} 0)
 Vcmpn cmpn_s 0 pwl(0 0 {topen} 0 {topen+0.2n} {vdd} {tfree+10n} {vdd} {tfree+10.2n} 0)
@@ -46,7 +48,7 @@ XBt2 trim2 t2_i vlog 0 sg13g2_buf_2
 XBt1 trim1 t1_i vlog 0 sg13g2_buf_2
 XBt0 trim0 t0_i vlog 0 sg13g2_buf_2
 
-* Ring and its load
+* Load ring_clk with one cell input and a wire
 Xring vddd 0 cmp_p cmp_n arm rst trim3 trim2 trim1 trim0 ib_ring ring_clk ring_osc
 XBload clk_out ring_clk vlog 0 sg13g2_buf_1
 XCw ring_clk 0 cparasitic c=5f
@@ -80,6 +82,8 @@ let edges = mean(step*(tt gt t_open)*(tt lt t_hold))*(n-1)
 let late_edges = mean(step*(tt ge t_hold)*(tt lt t_end))*(n-1)
 
 * Check that every node holds still after the window
+* The stage nodes may move 150 mV, because turning the sources off throws up
+* to 0.14 V of channel charge onto them (typ), which then leaks back.
 let t_from = t_close+10n
 meas tran pp_clk pp v(ring_clk) from=$&t_from to=$&t_end
 meas tran pp_n0 pp v(xring.n0) from=$&t_from to=$&t_end
@@ -109,6 +113,7 @@ let i_frozen_na = -1e9*i_frozen
 print ib_ring_ua window_ns f_ring_mhz edges late_edges clk_drift_mv drift_mv frozen rest_ok i_armed_na i_run_ua i_frozen_na
 
 * Repeat at the trim extremes
+* A shorter run, because only the frequency is taken from it
 alterparam k3 = 0
 alterparam tfree = 600n
 reset

@@ -31,7 +31,7 @@ Vcomp_n ib_comp_n load_n 0
 Vring ib_ring load_r 0
 XMload_p load_p load_p vssa vssa sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMload_n load_n load_n vssa vssa sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMload_r load_r load_r vssa vssa sg13_lv_nmos w=0.533u l=0.5u as=0.181p ad=0.181p ps=1.75u pd=1.75u
+XMload_r load_r load_r vssa vssa sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XCload_r load_r vssa cap_cmim w=36u l=36u
 
 * Keep this resistor the size of R_r in the bias, because it gives the expected ib_ring at the corner.

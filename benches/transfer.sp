@@ -4,13 +4,15 @@ Vettle transfer, coarse range, nine steps from -16 to +16 fF
 
 * Conversion timing
 * One settling conversion at -16 fF, then nine steps of 4 fF.
-.param first_strobe=1.037u period=8u
+.param first_strobe=4.037u period=8u
 .param vdd=1.2
 
 * Supplies through their series resistance
-vsupply_a supply_a 0 {vdd}
+* Both rails ramp up from 0 V over 1 us, so the operating point is the discharged one and
+* the bias must start by itself, as on silicon.
+vsupply_a supply_a 0 pwl(0 0 1u {vdd})
 rsupply_a supply_a vdda 1
-vsupply_d supply_d 0 {vdd}
+vsupply_d supply_d 0 pwl(0 0 1u {vdd})
 rsupply_d supply_d vddd 1
 vground_a vssa 0 0
 vground_d vssd 0 0
@@ -51,10 +53,10 @@ vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 rclk clk_source clk 1k
 vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 0.5n 0.5n 1u {period})
 rstrobe strobe_source strobe 1k
-vrst_n rst_n_source 0 pwl(0 0 0.4u 0 0.401u {vdd})
+vrst_n rst_n_source 0 pwl(0 0 3u 0 3.001u {vdd})
 rrst_n rst_n_source rst_n 1k
 vlow low 0 0
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1u {vdd})
 rrange low range 1k
 rtrim_3 high trim_3 1k
 rtrim_2 low trim_2 1k
@@ -79,8 +81,13 @@ coverflow overflow 0 50f
 
 .control
 set num_threads=1
+
+* Keep trtol at 2 for the bridges
+* ngspice cuts trtol to 1 once XSPICE devices are present, and the tighter error
+* control stalled some runs at a comparator edge (timestep too small).
+set xtrtol=2
 save v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) v(overflow) v(vddd) v(valid)
-tran 5n 81u
+tran 5n 84u
 
 * Decode the pins
 let half = v(vddd)/2
@@ -89,35 +96,35 @@ let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code
 let overv = v(overflow) gt half
 
 * Read each code just before the next strobe
-meas tran code_m16 find codev at=16.837u
-meas tran code_m12 find codev at=24.837u
-meas tran code_m8 find codev at=32.837u
-meas tran code_m4 find codev at=40.837u
-meas tran code_0 find codev at=48.837u
-meas tran code_p4 find codev at=56.837u
-meas tran code_p8 find codev at=64.837u
-meas tran code_p12 find codev at=72.837u
-meas tran code_p16 find codev at=80.837u
+meas tran code_m16 find codev at=19.837u
+meas tran code_m12 find codev at=27.837u
+meas tran code_m8 find codev at=35.837u
+meas tran code_m4 find codev at=43.837u
+meas tran code_0 find codev at=51.837u
+meas tran code_p4 find codev at=59.837u
+meas tran code_p8 find codev at=67.837u
+meas tran code_p12 find codev at=75.837u
+meas tran code_p16 find codev at=83.837u
 
 * Count conversions that flagged overflow
 let overflows = 0
-meas tran overflow_m16 find overv at=16.837u
+meas tran overflow_m16 find overv at=19.837u
 let overflows = overflows + overflow_m16
-meas tran overflow_m12 find overv at=24.837u
+meas tran overflow_m12 find overv at=27.837u
 let overflows = overflows + overflow_m12
-meas tran overflow_m8 find overv at=32.837u
+meas tran overflow_m8 find overv at=35.837u
 let overflows = overflows + overflow_m8
-meas tran overflow_m4 find overv at=40.837u
+meas tran overflow_m4 find overv at=43.837u
 let overflows = overflows + overflow_m4
-meas tran overflow_0 find overv at=48.837u
+meas tran overflow_0 find overv at=51.837u
 let overflows = overflows + overflow_0
-meas tran overflow_p4 find overv at=56.837u
+meas tran overflow_p4 find overv at=59.837u
 let overflows = overflows + overflow_p4
-meas tran overflow_p8 find overv at=64.837u
+meas tran overflow_p8 find overv at=67.837u
 let overflows = overflows + overflow_p8
-meas tran overflow_p12 find overv at=72.837u
+meas tran overflow_p12 find overv at=75.837u
 let overflows = overflows + overflow_p12
-meas tran overflow_p16 find overv at=80.837u
+meas tran overflow_p16 find overv at=83.837u
 let overflows = overflows + overflow_p16
 
 * Score the sweep

@@ -52,6 +52,14 @@ xpin_code_0 code_0 l_code_0 vddd vssd sg13g2_buf_2
 xpin_valid valid l_valid vddd vssd sg13g2_buf_2
 xpin_overflow overflow l_overflow vddd vssd sg13g2_buf_2
 
+* Supply decoupling
+* 4 pF on each rail, so the start edge, the ring and the logic draw their charge
+* locally rather than through the supply wiring.
+xdecap_a1 vdda vssa cap_cmim w=36u l=36u
+xdecap_a2 vdda vssa cap_cmim w=36u l=36u
+xdecap_d1 vddd vssd cap_cmim w=36u l=36u
+xdecap_d2 vddd vssd cap_cmim w=36u l=36u
+
 * Wire loads between blocks
 * Estimates for a compact floorplan: 20 fF on the long bridge feeds, 5 to 10 fF elsewhere.
 xw_top top vssa cparasitic c=20f

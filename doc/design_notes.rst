@@ -3,8 +3,77 @@ Design notes
 
 Each failure met while the channel was designed is kept here with its cause and its fix, so that the same trap is not met twice.
 
+Bias
+----
+
+Start-up pull-up fought its detector
+   A 0.15/20 um pull-up drew 0.29 uA at typical and, at slow above 1.3 V, overpowered its 4 um detector, so the start-up node rose and injected current into the multiplier. One 0.15/40 um pull-up (about 0.1 uA) and an 8 um detector fixed it.
+
+Start-up kicker leaked at fast and 85 C
+   The kicker ran from ``vgp`` to ``vssa`` and raised the comparator tails by 1.2 %. Its source now sits on ``vgn``, so it is reverse-biased once the multiplier runs.
+
+Stacked pull-ups were too slow
+   Three stacked 0.15/40 um pull-ups charged the start-up node so slowly that the 1 us ramp settled in 2.14 us at slow. One device gives 1.3 to 1.6 us.
+
+Miller capacitor slowed the 100 us ramp
+   On the slow ramp the 1 pF Miller capacitor drew current away from R_r and the vref filter lagged by 0.8 us, so the bias settled in 7.18 us at slow against the 8 us limit. A 0.5 pF Miller capacitor and a 0.25 us vref filter bring it to 6.06 us.
+
+Small ring output units spread ib_ring
+   Output units of 4 um2 gave a sigma of 2.2 to 2.8 % on ``ib_ring``. Units of 2/4 um (8 um2) give about 1.6 %, and the nulling resistor went to 260 kOhm to restore the phase margin.
+
+rhigh would spread the comparator tails
+   With its -2300 ppm/K coefficient and its corner spread, rhigh in the beta multiplier would have put the tails at about 0.53 to 1.82 of nominal (estimated, not simulated). The multiplier uses rppd, which gives 0.78 to 1.29 uA in simulation. R_r stays rhigh, because full scale must track the bridges.
+
+Sensing core and start driver
+-----------------------------
+
+Long reset switch leaked
+   A long NMOS reset switch leaked 2.3 to 7 nA at ff and 85 C, because in this PDK a 0.13 um NMOS has a higher threshold than a 1 um one (halo implants). Three stacked 0.3/0.13 um devices leak 0.08 nA.
+
+Tap driver leaked into the fine range
+   A 2/0.5 um tap PMOS leaked 0.55 nA into the tap at ff and 85 C. A 1/1 um device leaks 0.18 nA, and its on-resistance stays under 1 % of a segment.
+
+Comparator output had the wrong sense
+   Stage 1 falls as the input rises, so the PMOS second stage rises and one output inverter gave the wrong polarity. The comparator has two output inverters.
+
+Push-pull second stage widened the offset
+   A second stage with an NMOS switch above the mirrored sink, driven by stage 1 like the PMOS, moved the zero-g offset of the first four mismatch samples at slow and -40 C from at most 4.7 fF to as much as -6.0 fF in the fine range (offset bench, four samples). The comparator keeps the class-A stage (PMOS common source into the 1 uA sink) until the push-pull stage is sized for matching, and the difference from the specification's push-pull stage stays on the pending list.
+
+Sense node stalls at the crossing
+   About 5 fC through Cgd of the input device holds the node for about 50 ns as stage 1 swings. Both sides see the same stall, so it cancels in the window and is left as it is.
+
+Filtered vref follows its own input
+   Each filtered vref rises about 1.9 mV as its own comparator's input approaches it (slow, -40 C). It is common to both sides and cancels in the window.
+
+Ring oscillator
+---------------
+
+Stage gates loaded the reference diode
+   With the stage foot sources on the 2 uA diode, their gate charge moved ``ib_ring`` by 13 mV at every window edge, and the frequency drifted 4 % over a window. The stages are now biased from gated head and foot legs, and only a short bank and a 2 pF MIM sit on ``ib_ring``.
+
+Bias lines settled slowly
+   The head and foot lines needed about 2 ns to leave the rails, so the first edge came 2.4 ns late, a dead zone of about 2 codes. Small MIM capacitors from ``run`` and ``runb`` kick each line to its working point as the window opens and back as it closes.
+
+Precharged source node broke the current law
+   With the run switch between the current source and the inverter, the precharged node between them dumped its charge into the output, and the slow corner came out 23 % below the law. The current sources sit next to the output and the switching devices next to the rails.
+
+Frozen nodes leaked on at fast
+   Cutting the stages only at the bias lines let frozen nodes leak at ff and 85 C. Run switches at both rails of every stage, and reset devices of 0.15/1 um, hold them better.
+
+Tap froze across the Schmitt threshold
+   At fast the tapped stage froze mid-swing and leaked across the Schmitt threshold, which gave one late edge and 11.5 uA of crowbar current. The Schmitt trigger is switched off a few hundred ps after the window closes, a keeper holds ``ring_clk``, ``rst`` sets the keeper node, and a 3 um keeper with a wider hold switch keeps the duty cycle within 52/48 at slow.
+
+Frequency is not proportional to the stage current
+   The frequency follows the current only as about I^0.35 to I^0.55, because a larger leg also raises the overdrive of the stage sources and the mirror gain falls below its ratio. Trim therefore moves f by -9.6 % and +7.0 %, against -25 % and +21.9 % of current. The three corners agree within 6 % of the law by compensation. This is open (see the pending list).
+
 Testbenches and logic
 ---------------------
+
+Time-dependent sensor capacitor stopped the simulation
+   A capacitor written as ``C='270f + ... time ...'`` stopped the channel benches at the first time point ("timestep too small", node ``ecneg#branch``), although it ran with ideal blocks. The transfer bench now switches 2 fF steps through resistors that move from 10 Ohm to 10 TOhm over 10 ns while ``rst`` holds the node at 0 V, and the offset bench runs each conversion as a transient of its own with ``alterparam`` and ``reset``, which keep the mismatch sample.
+
+Operating point failed at slow
+   The channel benches started from a solved operating point, which ngspice could not find at slow, -40 C (gmin and source stepping both failed). The supplies now ramp up from 0 V over 1 us, so the operating point is the discharged one and the bias must start by itself.
 
 Comparisons in the control language read as redirects
    ``let x = a > b`` in a ``.control`` section stopped with "ambiguous output redirect", because the control language takes ``>`` and ``<`` as file redirection. The benches use ``gt``, ``lt``, ``ge`` and ``le``.
@@ -14,3 +83,9 @@ The kit defines ``max`` and ``min`` as two-argument functions
 
 Synthesis merged ``start`` and ``arm``
    Yosys found the two registers equal and wrote ``assign start = arm``, which a SPICE subcircuit cannot express between two ports. The synthesis script inserts a kit buffer on every such alias (``insbuf``), and the converter refuses any ``assign`` left over.
+
+Channel benches stalled at a comparator edge
+   At slow the cycle bench stopped with "timestep too small, cause unrecorded" right at the first crossing, and the transfer bench (with an earlier ring) once at the seventh conversion. The cycle bench ran through once every MIM was replaced by an ideal capacitor, and also with only the ring's or only the other blocks' MIMs replaced, so no single capacitor is the cause. ngspice cuts trtol from 7 to 1 as soon as XSPICE devices are present, and "cause unrecorded" points to the truncation error control rather than a node that failed to converge. With ``xtrtol=2`` the cycle bench runs through, and with ``xtrtol=7`` it stopped earlier, so the channel benches set ``xtrtol=2``.
+
+Power bench stops at a clock edge
+   With the logic as synthesised kit cells at transistor level, the power bench stops with "timestep too small" (trouble node ``vdda``) at the start of a rising clock edge, 0.5 to 1.3 us into the first conversion. Trap integration, backward Euler, 2 ns clock edges, a looser abstol and vntol, ideal MIM capacitors and the top level without its decoupling capacitors all stopped at a clock edge as well. The row stays open.

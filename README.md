@@ -22,7 +22,34 @@ A start edge charges both sense nodes through matched rhigh bridges. Two continu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of `make test` (the command that CI runs), `signoff run signoff/vettle.toml`, on the schematics with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. Mismatch rows use 40 fixed seeds.
+
+| Specification row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 code | typ | schematic |
+| Coarse codes from -16 to +16 fF in 4 fF steps | | -41 -31 -21 -10 0 10 21 31 41 | typ | schematic |
+| | | -40 -30 -20 -10 0 10 20 30 40 | slow | schematic |
+| | | -39 -29 -20 -10 0 10 20 29 39 | fast | schematic |
+| Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | all | schematic |
+| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 39 to 41 codes | all | schematic |
+| Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.12 us (code 39) | slow | schematic; the row asks for the extracted core, which is not drawn yet |
+| Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 1.96 and 1.95 fF) | slow | schematic |
+| Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 1.96 and 2.01 fF) | slow | schematic |
+| Average power, 8 fF coarse (`power`) | at most 75 uW | not measured, see below | typ | schematic |
+| Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.08 us (slow, 100 us ramp); 0.61 to 1.64 us for the 1 us ramp | all | schematic |
+| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg (fast); 80.2 typ, 91.3 slow | all | schematic |
+| Model against transistors (`model_agreement`) | at most 2 codes | not built yet | | |
+| Input-referred noise, fine (`model_noise`, stretch) | at most 0.3 fF rms | not built yet | | |
+| Logic bench, reset test, flow rows | | not built yet | | |
+
+The power bench runs the synthesised logic as kit cells at transistor level, and ngspice stops it with "timestep too small" at a clock edge early in the first conversion, so `power` and `power_stretch` stand in `signoff/pending`. The bias alone draws 7.1 uW at typical (startup bench), and each comparator about 2.3 uA once it has fired.
+
+Block figures, from the project's own block benches (`signoff sim signoff/vettle.toml BENCH --corner C`):
+
+| Block | Bench | Figure |
+|---|---|---|
+| Ring oscillator | ring | 452 MHz at typ (ib_ring 2.00 uA, trim 4'b1000), 302 MHz at slow, 647 MHz at fast; 408 and 484 MHz at trim 4'b0000 and 4'b1111 (typ) |
+| Bias | startup | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA, 5.9 uA in all at typ |
 
 ## Set-up
 
