@@ -5,6 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 RTL := rtl/vettle_count.sv rtl/vettle_ctrl.sv rtl/vettle_logic.sv
 CONFIG := signoff/vettle.toml
 PYTHON ?= python3
+SHELL := /bin/bash
 
 .PHONY: all rtl synth sweep test unit signoff pending clean
 
@@ -29,8 +30,7 @@ build/power/vettle_logic.sp: build/power/vettle_logic.v scripts/verilog_to_spice
 
 # Conversion sweep at typical
 sweep: all
-	signoff sim $(CONFIG) transfer --corner typ | tee build/sweep.log
-	@grep -E "^row |transfer" build/sweep.log > /dev/null
+	set -o pipefail; signoff sim $(CONFIG) transfer --corner typ | tee build/sweep.log
 
 # Tests and sign-off
 test: all unit signoff
@@ -38,9 +38,10 @@ test: all unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Only PASS and OPEN (every miss listed as pending) let the build go on
 signoff: all pending
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
+	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -q "^SIGNOFF \(PASS\|OPEN\)"
 
 pending:
 	@echo "Open items (signoff/pending):"

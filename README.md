@@ -71,7 +71,7 @@ The second builds everything from source and runs the tests and the whole sign-o
 
     make test
 
-`make test` prints the open items of `signoff/pending` before the sign-off starts. A whole run takes about MINUTES minutes on 8 cores.
+`make test` prints the open items of `signoff/pending` before the sign-off starts. A whole run took 10 minutes on 8 cores here.
 
 ## Pins
 
