@@ -42,7 +42,7 @@ Every figure below comes from the sign-off run of `make test` (the command that 
 | Input-referred noise, fine (`model_noise`, stretch) | at most 0.3 fF rms | not built yet | | |
 | Logic bench, reset test, flow rows | | not built yet | | |
 
-The power bench runs the synthesised logic as kit cells at transistor level, and ngspice stops it with "timestep too small" at a clock edge early in the first conversion, so `power` and `power_stretch` stand in `signoff/pending`. The bias alone draws 7.1 uW at typical (startup bench), and each comparator about 2.3 uA once it has fired.
+The power bench runs the synthesised logic as kit cells at transistor level, and ngspice stops it with "timestep too small" at a rising clock edge early in the first conversion, so `power` stands in `signoff/pending`. In the sign-off run the bench stopped 0.72 us after the strobe, just as the start edge was due, and the average up to there was 18.3 uW (bias, both comparators and the clocked logic). That is not the two-period figure that the row asks for, and the signoff run prints no figure for the row.
 
 Block figures, from the project's own block benches (`signoff sim signoff/vettle.toml BENCH --corner C`):
 
