@@ -16,8 +16,7 @@ Vlog vlog_src 0 {vdd}
 Rlog vlog_src vlog 2
 
 * Feed ib_ring as vdda over a kit rhigh, as the bias output does
-* 185 um gives 2.0 uA at typ. The real rhigh gives 1.24 uA at slow and 3.36 uA
-* at fast, more than the plan's estimate there (2.9 uA).
+* 185 um gives 2.0 uA at typ, 1.24 uA at slow and 3.36 uA at fast.
 XRr vdda rr 0 rhigh w=0.5u l=185u
 Vrr rr 0 0
 Fib vdda ib_ring Vrr 1
