@@ -1,35 +1,23 @@
-Vettle transfer, coarse range, nine steps from -16 to +16 fF
+Vettle transfer, coarse range, -16 to +16 fF and three codes one LSB apart
 .include $ROOT/circuits/vettle.sp
 .include $ROOT/benches/logic_cosim.sp
 
 * Conversion timing
-* One settling conversion at -16 fF, then nine steps of 4 fF.
-.param first_strobe=4.037u period=8u
+* One settling conversion at -16 fF, nine steps of 4 fF from -16 to +16 fF, then +6.0,
+* +6.4 and +6.8 fF, one LSB apart, for the odd and even codes.
+.param first_strobe=4.037u period=8u reset_release=3u fine=0
 .param vdd=1.2
-
-* Supplies through their series resistance
-* Both rails ramp up from 0 V over 1 us, so the operating point is the discharged one and
-* the bias must start by itself, as on silicon.
-vsupply_a supply_a 0 pwl(0 0 1u {vdd})
-rsupply_a supply_a vdda 1
-vsupply_d supply_d 0 pwl(0 0 1u {vdd})
-rsupply_d supply_d vddd 1
-vground_a vssa 0 0
-vground_d vssd 0 0
-
-* Reference divider off chip
-rref_top supply_a vref 100k
-rref_bottom vref 0 100k
 
 * Sensor, proof mass at vssa
 * C_p = 262 fF + 2 fF for each closed step and C_n = 278 fF - 2 fF for each, so dC runs from
 * -16 to +16 fF. Each step switches at a strobe edge through a resistor that moves from 10 Ohm
-* to 10 TOhm over 10 ns, while rst holds the node at 0 V, so no charge moves.
-.subckt sensor_step node plate_ground time_switch=1 closing=1
+* to 10 TOhm over 10 ns, while rst holds the node at 0 V, so no charge moves. Then 5 fF leaves
+* inp and joins inn (+6.0 fF), and two steps of 0.4 fF join inp (+6.4 and +6.8 fF).
+.subckt sensor_step node plate_ground time_switch=1 closing=1 step=2f
 rswitch node plate R='closing > 0.5 ? pow(10, 13 - 12*min(max((time - time_switch)/10n, 0), 1)) : pow(10, 1 + 12*min(max((time - time_switch)/10n, 0), 1))'
-cstep plate plate_ground 2f
+cstep plate plate_ground {step}
 .ends sensor_step
-cpos inp vssa 262f
+cpos inp vssa 257f
 cneg inn vssa 262f
 xpos_1 inp vssa sensor_step time_switch={first_strobe + 2*period} closing=1
 xpos_2 inp vssa sensor_step time_switch={first_strobe + 3*period} closing=1
@@ -47,37 +35,12 @@ xneg_5 inn vssa sensor_step time_switch={first_strobe + 6*period} closing=0
 xneg_6 inn vssa sensor_step time_switch={first_strobe + 7*period} closing=0
 xneg_7 inn vssa sensor_step time_switch={first_strobe + 8*period} closing=0
 xneg_8 inn vssa sensor_step time_switch={first_strobe + 9*period} closing=0
+xpos_9 inp vssa sensor_step time_switch={first_strobe + 10*period} closing=0 step=5f
+xneg_9 inn vssa sensor_step time_switch={first_strobe + 10*period} closing=1 step=5f
+xpos_10 inp vssa sensor_step time_switch={first_strobe + 11*period} closing=1 step=0.4f
+xpos_11 inp vssa sensor_step time_switch={first_strobe + 12*period} closing=1 step=0.4f
 
-* Clock, strobe and static pins through their source impedance
-vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
-rclk clk_source clk 1k
-vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 0.5n 0.5n 1u {period})
-rstrobe strobe_source strobe 1k
-vrst_n rst_n_source 0 pwl(0 0 3u 0 3.001u {vdd})
-rrst_n rst_n_source rst_n 1k
-vlow low 0 0
-vhigh high 0 pwl(0 0 1u {vdd})
-rrange low range 1k
-rtrim_3 high trim_3 1k
-rtrim_2 low trim_2 1k
-rtrim_1 low trim_1 1k
-rtrim_0 low trim_0 1k
-
-* Channel
-xchannel vdda vssa vddd vssd inp inn vref clk strobe rst_n range trim_3 trim_2 trim_1 trim_0
-+ code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid overflow vettle
-
-* Output pin loads
-ccode_7 code_7 0 50f
-ccode_6 code_6 0 50f
-ccode_5 code_5 0 50f
-ccode_4 code_4 0 50f
-ccode_3 code_3 0 50f
-ccode_2 code_2 0 50f
-ccode_1 code_1 0 50f
-ccode_0 code_0 0 50f
-cvalid valid 0 50f
-coverflow overflow 0 50f
+.include $ROOT/benches/channel_pins.sp
 
 .control
 set num_threads=1
@@ -87,7 +50,7 @@ set num_threads=1
 * control stalled some runs at a comparator edge (timestep too small).
 set xtrtol=2
 save v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) v(overflow) v(vddd) v(valid)
-tran 5n 84u
+tran 5n 108u
 
 * Decode the pins
 let half = v(vddd)/2
@@ -105,6 +68,9 @@ meas tran code_p4 find codev at=59.837u
 meas tran code_p8 find codev at=67.837u
 meas tran code_p12 find codev at=75.837u
 meas tran code_p16 find codev at=83.837u
+meas tran code_p6_0 find codev at=91.837u
+meas tran code_p6_4 find codev at=99.837u
+meas tran code_p6_8 find codev at=107.837u
 
 * Count conversions that flagged overflow
 let overflows = 0
@@ -126,6 +92,12 @@ meas tran overflow_p12 find overv at=75.837u
 let overflows = overflows + overflow_p12
 meas tran overflow_p16 find overv at=83.837u
 let overflows = overflows + overflow_p16
+meas tran overflow_p6_0 find overv at=91.837u
+let overflows = overflows + overflow_p6_0
+meas tran overflow_p6_4 find overv at=99.837u
+let overflows = overflows + overflow_p6_4
+meas tran overflow_p6_8 find overv at=107.837u
+let overflows = overflows + overflow_p6_8
 
 * Score the sweep
 let codes = vector(9)
@@ -167,6 +139,13 @@ let ends[0] = abs(code_m16)
 let ends[1] = abs(code_p16)
 let full_scale_min = vecmin(ends)
 let full_scale_max = vecmax(ends)
+
+* Look for an odd and an even code one LSB apart
+* Ideal 15, 16 and 17. A ring that returns to rest when the window closes gives
+* only even codes here.
+let odd_codes = (abs(code_p6_0) % 2) + (abs(code_p6_4) % 2) + (abs(code_p6_8) % 2)
+let odd_even = (odd_codes gt 0) * (odd_codes lt 3)
 print overflows code_error_max sign_errors monotonic_violations full_scale_min full_scale_max
+print code_p6_0 code_p6_4 code_p6_8 odd_even
 .endc
 .end
