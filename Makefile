@@ -7,7 +7,7 @@ CONFIG := signoff/vettle.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all rtl synth sweep test unit signoff pending clean
+.PHONY: all rtl synth sweep sweep-coarse sweep-fine crossings test unit signoff pending clean
 
 all: rtl synth
 
@@ -31,6 +31,14 @@ build/power/vettle_logic.sp: build/power/vettle_logic.v scripts/verilog_to_spice
 # Conversion sweep at typical
 sweep: all
 	set -o pipefail; signoff sim $(CONFIG) transfer --corner typ | tee build/sweep.log
+
+# Every code in 0.4 fF coarse and 0.2 fF fine steps at typical, recorded in doc/
+sweep-coarse sweep-fine: sweep-%: all
+	$(PYTHON) scripts/code_sweep.py $*
+
+# Shortest bench of each block at the crossings of the corners, recorded in doc/crossings.rst
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # Tests and sign-off
 test: all unit signoff
