@@ -37,7 +37,25 @@ Comparator output had the wrong sense
    Stage 1 falls as the input rises, so the PMOS second stage rises and one output inverter gave the wrong polarity. The comparator has two output inverters.
 
 Push-pull second stage widened the offset
-   A second stage with an NMOS switch above the mirrored sink, driven by stage 1 like the PMOS, moved the zero-g offset of the first four mismatch samples at slow and -40 C from at most 4.7 fF to as much as -6.0 fF in the fine range (offset bench, four samples). The comparator keeps the class-A stage (PMOS common source into the 1 uA sink) until the push-pull stage is sized for matching, and the difference from the specification's push-pull stage stays on the pending list.
+   The first push-pull cut put an NMOS switch, driven by stage 1 like the PMOS, above the mirrored 1 uA sink. Its trip point followed the two thresholds, and the fine offset of the first four samples at slow and -40 C went from at most 4.7 fF to -6.0 fF (offset bench, four samples). The pull-down now mirrors the diode-side current through a PMOS copy into an NMOS diode, so the trip point follows mirror ratios that are the same in both comparators.
+
+   Offset sigma at slow, with the samples of 40 that lie within +-6 fF (offset bench, schematic):
+
+   ============================  =============  ===========  ============  ===========
+   Comparator                    Coarse, -40 C  Fine, -40 C  Coarse, 85 C  Fine, 85 C
+   ============================  =============  ===========  ============  ===========
+   Class A, pair as two devices  1.96 fF, 40    1.96 fF, 40  1.95 fF, 40   2.01 fF, 40
+   Class A, pair in halves       2.33 fF, 39    2.01 fF, 40  2.30 fF, 39   2.04 fF, 40
+   Push-pull, pair in halves     2.27 fF, 40    1.98 fF, 40  2.24 fF, 39   2.01 fF, 40
+   ============================  =============  ===========  ============  ===========
+
+   Splitting each input device into two halves draws a new set of samples, so only the last two rows share theirs. On those shared samples the push-pull offsets follow the class-A ones within 0.20 to 0.34 fF rms and their mean moves by at most 0.02 fF. The higher coarse sigma belongs to the new draw, not to the stage.
+
+Pull-down mirror ratio came out twice too high
+   A 1/8 um NMOS diode into an 8/8 um output sank 2.3 uA instead of about 1 uA at ss, 1.08 V, -40 C (stand-alone comparator deck with a 1 uA tail, schematic), because a narrow lv device carries much less current per micron in weak inversion. The output device is drawn as six fingers of the diode's width.
+
+Balanced push-pull stage was slow when hot
+   With the pull-up sized to carry the pull-down's 0.86 uA at balance (0.7/2 um, NMOS diode 0.5/16 um), the delay on a 0.1 V/us ramp at ss, 1.08 V grew from 92 to 116 ns at -40 C and from 85 to 189 ns at 85 C (stand-alone comparator deck). The pull-down starts in deep triode, its channel couples the rising ``out2`` into its gate and its current climbs to about 1.5 uA, which stage1 can only answer near the bottom of its swing. A 0.5/4 um NMOS mirror cut the delay to 108 ns at 85 C but left 0.31 mV of second-stage mismatch at the input. A pull-up of twice the strength (0.7/1 um) trips while stage1 still slews, at 83 and 76 ns, with 0.08 and 0.12 mV of second-stage mismatch at the input (class A 0.06 and 0.13 mV). Its trip point lies 1.7 mV (-40 C) to 3.7 mV (85 C) below ref, the same in both comparators.
 
 Sense node stalls at the crossing
    About 5 fC through Cgd of the input device holds the node for about 50 ns as stage 1 swings. Both sides see the same stall, so it cancels in the window and is left as it is.
