@@ -5,11 +5,13 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 RTL := rtl/vettle_count.sv rtl/vettle_ctrl.sv rtl/vettle_logic.sv
 CONFIG := signoff/vettle.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/vettle_core.gds
 SHELL := /bin/bash
 
-.PHONY: all rtl synth sweep test unit signoff pending clean
+.PHONY: all rtl synth gds layout-png sweep test unit signoff pending clean
 
-all: rtl synth
+all: rtl synth gds
 
 # Icarus image for d_cosim
 rtl: build/rtl/vettle_logic
@@ -27,6 +29,17 @@ build/power/vettle_logic.v: $(RTL) scripts/synth_logic.tcl
 
 build/power/vettle_logic.sp: build/power/vettle_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_CELLS) $@
+
+# Drawn core from its klayout.db script
+gds: $(GDS)
+
+$(GDS): layout/vettle_core.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/vettle_core.py $@
+
+# Picture of the drawn core for the README
+layout-png: $(GDS) layout/vettle_core_png.py
+	GDS=$(GDS) PNG=doc/vettle_core.png klayout -zz -r layout/vettle_core_png.py
 
 # Conversion sweep at typical
 sweep: all
