@@ -260,10 +260,10 @@ print("vettle_core: bridges drawn")
 # Comparator with its vref filter, drawn for comp_p right of the axis
 half = layout.create_cell("vettle_core_half")
 QX = 31.92
-NRING = (19.4, -28.0, 46.0, -6.0)
-PRING = (19.4, -39.0, 46.0, -29.2)
-COLUMN = dict(ib=21.0, stage1=38.3, mirror=39.1, tail=39.9, out2=40.7, outb=42.5, out=44.6,
-              vref_p=15.0, vssa=17.5)
+NRING = (19.4, -28.0, 55.0, -6.0)
+PRING = (19.4, -39.0, 55.0, -29.2)
+COLUMN = dict(ib=21.0, stage1=37.4, mirror=38.2, tail=39.0, copy=45.34, out2=49.53, outb=52.805,
+              out=53.8, vref_p=15.0, vssa=17.5)
 
 # Input quad, A B over B A, drains facing each other
 col0, col1 = QX - 0.9 - 3.68, QX + 0.9
@@ -295,39 +295,54 @@ wire(half, "Metal2", [(COLUMN["vref_p"], REF_Y), (a2["G"] + 0.7, REF_Y)], 0.24)
 wire(half, "Metal2", [(b2["G"] + 0.7, IN_Y), (b1["G"] - 0.7, IN_Y)], 0.24)
 via(half, QX, IN_Y, "Metal2", "Metal3")
 
-# Tail, bias and sink row
+# Tail mirror
 NB = -26.4
 xmb = mos(half, "nmos", 2, 4, 21.5, NB)
 xmt = mos(half, "nmos", 2, 4, 27.0, NB)
-xms = mos(half, "nmos", 2, 4, 32.5, NB)
-for device in (xmb, xmt, xms):
+for device in (xmb, xmt):
     gate_pad(half, device, True)
     strip(half, device["S"], NB, NRING[1] + 0.39)
-box(half, "Metal1", COLUMN["ib"] - 0.15, NB + 2.22, xms["G"] + 0.13, NB + 2.38)
+box(half, "Metal1", COLUMN["ib"] - 0.15, NB + 2.22, xmt["G"] + 0.3, NB + 2.38)
 strip(half, xmb["D"], NB + 1.0, NB + 2.38)
 via(half, COLUMN["ib"], NB + 2.3, "Metal1", "Metal3", pad=0.4)
 tap(half, xmt["D"], -25.0)
 wire(half, "Metal2", [(xmt["D"], -25.0), (COLUMN["tail"], -25.0)], 0.24)
 via(half, COLUMN["tail"], -25.0, "Metal2", "Metal3")
 
+# Pull-down pair, XM11 in the middle of the six XM12 fingers
+COPY_X = 41.0
+pull_down = []
+for index in range(7):
+    top = -9.0 - 2.0 * index
+    device = mos(half, "nmos", 1, 8, COPY_X, top - 1.0)
+    pad_x, pad_y = gate_pad(half, device, True)
+    if index == 3:
+        strip(half, device["D"], top - 0.5, pad_y + 0.08)
+        box(half, "Metal1", pad_x, pad_y - 0.08, device["D"] + 0.08, pad_y + 0.08)
+    else:
+        via(half, device["D"], top - 0.5, "Metal1", "Metal3", pad=0.4)
+    pull_down.append((device, pad_y))
+strip(half, pull_down[0][0]["S"], NRING[3] - 0.39, NRING[1] + 0.39)
+wire(half, "Metal1", [(COLUMN["copy"], pull_down[0][1]), (COLUMN["copy"], pull_down[-1][1])], 0.3)
+via(half, COLUMN["copy"], pull_down[-1][1], "Metal1", "Metal3", pad=0.4)
+
 # Output inverters, NMOS side
-xm7 = mos(half, "nmos", 0.5, 0.13, 41.0, NB)
-xm9 = mos(half, "nmos", 1, 0.13, 43.0, NB)
+xm7 = mos(half, "nmos", 0.5, 0.13, 50.8, NB)
+xm9 = mos(half, "nmos", 1, 0.13, COLUMN["outb"] - 0.405, NB)
 for device in (xm7, xm9):
     strip(half, device["S"], NB, NRING[1] + 0.39)
 x7, y7 = gate_pad(half, xm7, True)
 x9, y9 = gate_pad(half, xm9, True)
-tap(half, xms["D"], y7)
 tap(half, x7, y7)
-wire(half, "Metal2", [(xms["D"], y7), (x7, y7)], 0.24)
+wire(half, "Metal2", [(COLUMN["out2"], y7), (x7, y7)], 0.24)
 via(half, COLUMN["out2"], y7, "Metal2", "Metal3")
-tap(half, xm7["D"], -26.15)
-tap(half, x9, y9)
-wire(half, "Metal2", [(xm7["D"], -26.15), (COLUMN["outb"], -26.15), (COLUMN["outb"], y9), (x9, y9)], 0.24)
-via(half, COLUMN["outb"], -26.15, "Metal2", "Metal3")
-tap(half, xm9["D"], -25.9)
-wire(half, "Metal2", [(xm9["D"], -25.9), (COLUMN["out"], -25.9)], 0.24)
-via(half, COLUMN["out"], -25.9, "Metal2", "Metal3")
+via(half, x9, y9, "Metal1", "Metal3", pad=0.4)
+tap(half, xm7["D"], -26.25)
+wire(half, "Metal2", [(xm7["D"], -26.25), (COLUMN["outb"], -26.25)], 0.24)
+via(half, COLUMN["outb"], -26.25, "Metal2", "Metal3")
+tap(half, xm9["D"], -25.75)
+wire(half, "Metal2", [(xm9["D"], -25.75), (COLUMN["out"], -25.75)], 0.24)
+via(half, COLUMN["out"], -25.75, "Metal2", "Metal3")
 
 ptap_ring(half, *NRING)
 
@@ -346,16 +361,26 @@ tap(half, xm4["D"], P1 + 1.0)
 wire(half, "Metal2", [(xm4["D"], P1 + 1.0), (COLUMN["stage1"], P1 + 1.0)], 0.24)
 via(half, COLUMN["stage1"], P1 + 1.0, "Metal2", "Metal3")
 
-# Second stage and output inverters, PMOS side
+# Copy of the diode current, gate on the mirror line above
 P2 = -34.4
-xm6 = mos(half, "pmos", 0.8, 2, COLUMN["stage1"] - 1.34, P2 - 0.8)
+xm5 = mos(half, "pmos", 0.5, 10, 21.2, P2 - 0.5)
+x5, y5 = gate_pad(half, xm5, True)
+wire(half, "Metal1", [(x5, y5), (x5, P1 - 0.3)], 0.26)
+strip(half, xm5["S"], xm5["bottom"], PRING[1] + 0.5)
+strip(half, xm5["D"], xm5["bottom"], -35.6)
+tap(half, xm5["D"], -35.6)
+wire(half, "Metal2", [(xm5["D"], -35.6), (COLUMN["copy"], -35.6)], 0.24)
+via(half, COLUMN["copy"], -35.6, "Metal2", "Metal3")
+
+# Pull-up and output inverters, PMOS side
+xm6 = mos(half, "pmos", 0.7, 1, COLUMN["stage1"] - 0.84, P2 - 0.7)
 xm8 = mos(half, "pmos", 1, 0.13, COLUMN["out2"] - 0.405, P2 - 1.0)
 xm10 = mos(half, "pmos", 2, 0.13, COLUMN["outb"] - 0.405, P2 - 2.0)
-for device, net in ((xm6, "stage1"), (xm8, "out2"), (xm10, "outb")):
+for device in (xm6, xm8, xm10):
     x, y = gate_pad(half, device, True)
     via(half, x, y, "Metal1", "Metal3", pad=0.4)
     strip(half, device["S"], device["bottom"], PRING[1] + 0.5)
-for device, net, y in ((xm6, "out2", -34.7), (xm8, "outb", -35.2), (xm10, "out", -36.0)):
+for device, net, y in ((xm6, "out2", -34.75), (xm8, "outb", -35.2), (xm10, "out", -36.0)):
     tap(half, device["D"], y)
     wire(half, "Metal2", [(device["D"], y), (COLUMN[net], y)], 0.24)
     via(half, COLUMN[net], y, "Metal2", "Metal3")
@@ -366,8 +391,8 @@ box(half, "NWell", PRING[0] - 0.24, PRING[1] - 0.24, PRING[2] + 0.24, PRING[3] +
 
 # Vertical nets in Metal3
 for net, y1, y2 in (("stage1", -9.0, -34.1), ("mirror", -11.0, P1 - 0.3), ("tail", -13.0, -25.0),
-                    ("out2", y7, -34.7), ("outb", -26.15, -35.2), ("out", -25.9, -41.0),
-                    ("ib", NB + 2.3, -41.0)):
+                    ("copy", pull_down[-1][1], -35.6), ("out2", -9.5, -34.75),
+                    ("outb", y9, -35.2), ("out", -25.75, -41.0), ("ib", NB + 2.3, -41.0)):
     wire(half, "Metal3", [(COLUMN[net], y1), (COLUMN[net], y2)])
 
 # vref filter, contacts towards the bridge

@@ -51,6 +51,12 @@ Block figures, from the project's own block benches (`signoff sim signoff/vettle
 | Ring oscillator | ring | 452 MHz at typ (ib_ring 2.00 uA, trim 4'b1000), 302 MHz at slow, 647 MHz at fast; 408 and 484 MHz at trim 4'b0000 and 4'b1111 (typ) |
 | Bias | startup | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA, 5.9 uA in all at typ |
 
+## Layout
+
+The sensing core is drawn by the klayout.db script `layout/vettle_core.py`, which places the kit's PCells one at a time and draws every wire by hand-chosen coordinates. `make gds` writes `build/gds/vettle_core.gds`, and `make layout-png` draws the picture below from it. The two bridges are two rows of ten bent rhigh segments of 1 MOhm, ordered ABBA BAAB with a dummy at each end, so that each side's centroid lies on the core's axis and the two sides' links, taps and sense-node exits are mirror images. comp_n and its vref filter are the mirror image of comp_p, whose input pair is a common-centroid quad, and each filter capacitor lies over its comparator. `signoff run signoff/vettle_core.toml` checks DRC, LVS and the extraction of the core and simulates its offset, and every channel bench simulates the extracted core.
+
+![The drawn sensing core: bridges above, comparators with their filters below](doc/vettle_core.png)
+
 ## Set-up
 
 You need the tools below on your PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` by default).
