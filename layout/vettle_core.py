@@ -143,7 +143,6 @@ def pad(position, side, which, upper, base):
     return side * x, y
 
 
-
 def mos(cell, kind, w, l, x, y, mirror=False):
     # Active corner at (x, y); a mirrored device has its source strip on the right
     device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
@@ -151,7 +150,7 @@ def mos(cell, kind, w, l, x, y, mirror=False):
     place(cell, device, x + width if mirror else x, y, mirror_x=mirror)
     left, right = x + 0.15, x + width - 0.15
     source, drain = (right, left) if mirror else (left, right)
-    return dict(S=source, D=drain, G=x + width / 2, bottom=y, top=y + w, x1=x, x2=x + width)
+    return dict(S=source, D=drain, G=x + width / 2, bottom=y, top=y + w)
 
 
 def gate_pad(cell, device, above, dx=0.0):
@@ -423,6 +422,8 @@ via(half, COLUMN["vssa"], NRING[1] + 0.39, "Metal2", "Metal3")
 wire(half, "Metal2", [(COLUMN["vssa"], NRING[1] + 0.39), (NRING[0] + 0.39, NRING[1] + 0.39)], 0.24)
 tap(half, NRING[0] + 0.39, NRING[1] + 0.39)
 tap(half, PRING[0] + 0.6, PRING[1] + 0.5)
+
+print("vettle_core: comparator and filter drawn")
 
 # Both halves, comp_n the mirror image of comp_p
 place(core, half, 0, 0)
