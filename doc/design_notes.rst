@@ -89,3 +89,66 @@ Channel benches stalled at a comparator edge
 
 Power bench stops at a clock edge
    With the logic as synthesised kit cells at transistor level, the power bench stops with "timestep too small" (trouble node ``vdda``) at the start of a rising clock edge, 0.5 to 1.3 us into the first conversion. Trap integration, backward Euler, 2 ns clock edges, a looser abstol and vntol, ideal MIM capacitors and the top level without its decoupling capacitors all stopped at a clock edge as well. The row stays open.
+
+Layout
+------
+
+The core is drawn by ``layout/vettle_core.py`` (``make gds``) and signed off by ``signoff run signoff/vettle_core.toml``. The channel benches below simulate its extracted netlist, capacitance only, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Comparator
+     - Figure
+   * - ``signoff run signoff/vettle_core.toml -j 2``
+     - typ, slow, fast
+     - push-pull
+     - DRC clean, LVS match, 10 765 um2 (114.9 x 93.7 um), 673.3 fF of wiring; core_offset 0.0177, 0.0196 and 0.0192 fF
+   * - offset bench, 40 samples at each temperature
+     - slow, -40 and 85 C
+     - class A
+     - 40 of 40 in every group; sigma 1.96 and 1.99 fF coarse, 1.92 and 1.96 fF fine
+   * - offset bench, 40 samples at each temperature
+     - slow, -40 and 85 C
+     - push-pull
+     - 40 of 40 in every group; sigma 2.23 and 2.14 fF coarse, 2.10 and 2.10 fF fine
+   * - cycle bench
+     - slow
+     - class A
+     - 5.245 us, fine code 39 at +8 fF
+   * - cycle bench
+     - slow
+     - push-pull
+     - 5.245 us, fine code 39 at +8 fF
+   * - transfer bench
+     - typ
+     - push-pull
+     - stopped at 5.995 us, no figure (see below)
+   * - transfer bench, signoff's deck rerun with ``xtrtol=1``
+     - typ
+     - push-pull
+     - -41 -31 -21 -10 0 10 21 31 41 from -16 to +16 fF, codes_typical 1 code, full scale 41
+
+The wiring figure counts 476 fF on 22 floating nets, which are the bodies of the rhigh segments as Magic sees them. inp and inn carry 8.655 fF each, and every link of one bridge carries within 0.03 fF of its mirror image in the other.
+
+Crossing links took separate tracks
+   The two 2-pitch links are mirror images that cross the axis, so they were first drawn on two tracks, and in the upper row p's link ran beside the top rail. The extraction gave 3.16 fF on that node against 2.37 fF on n's, about 0.2 fF of offset in the fine range by estimate (not simulated). Both links now share one track, and one of them hops over the other's end in Metal3, p in the upper row and n in the lower row. The two nodes now differ by at most 0.03 fF.
+
+Tap ring corners broke the contact spacing
+   ntap1 bars 1 um wide put contacts at their very ends, so bars that abutted at a corner gave 24 Cnt.b errors, and the bars' Metal1 left notches (M1.b). The bars now stop 0.3 um short of each other and a Metal1 frame, with a pSD frame on the ptap rings, joins them.
+
+Lone via stacks were below the minimum area
+   Gate contacts taken straight to Metal3 and the stack to the MIM bottom plate left landing pads of 0.06 um2 (M1.d to M4.d). Such stacks now carry 0.4 um pads on their inner metals, and gate contacts a 0.6 um Metal1 pad.
+
+Second-stage nets touched
+   In the class-A second stage the Metal2 pads of out2 and outb overlapped (reported as M2.a), and the pSD of XM6 and XM8 left a 0.3 um notch (pSD.b). The two drain lines moved 0.5 um apart and one pSD covers the PMOS rows.
+
+Extraction hung on a Metal2 spacing error
+   After the push-pull redraw Magic's ext2spice ran for more than 10 minutes without writing the netlist. The drain lines of XM7 and XM9 passed within 0.03 um on Metal2 (M2.b). With the drains moved to separate heights the extraction takes about 1 s. Run DRC alone first after a change, because the LVS check waits for Magic.
+
+Transfer bench stopped on the extracted core
+   ``signoff sim signoff/vettle.toml transfer --corner typ`` stopped with "timestep too small, cause unrecorded" at 5.995 us, the first comparator decision, so no transfer row was measured. The same bench with the core as a schematic ran through (-41 to 41, the same codes as below). The extraction leaves the body of each of the 22 rhigh segments as a floating node of about 21.6 fF to vssa, held by a 1e15 Ohm resistor. A copy of signoff's deck ran through with ``xtrtol=1``, and also with ``xtrtol=2`` once those nodes and their capacitors were removed, and both gave the codes in the table. Neither the bench's options nor the extraction is part of the layout, so the transfer rows stay unmeasured on the extracted core until one of them changes.
+
+The planted layout fault (``tests/faults/bridge_tap_three.patch``) lands the lower tap of bridge_p on the second contact of its first segment, so the tap sits three segments above inp and the fourth segment hangs from the tap. The core bench reads 133.66 to 133.77 fF of offset in the coarse range at the three corners. signoff's LVS catches this slip as well, because the hanging segment leaves a resistor end on a net of its own (7 merged resistors in the layout against 6). A slip that shorts the first lower segment instead also fails LVS, which compares the merged series length of each half (945.87 um drawn against 1261.2 um).

@@ -53,7 +53,7 @@ Block figures, from the project's own block benches (`signoff sim signoff/vettle
 
 ## Layout
 
-The sensing core is drawn by the klayout.db script `layout/vettle_core.py`, which places the kit's PCells one at a time and draws every wire by hand-chosen coordinates. `make gds` writes `build/gds/vettle_core.gds`, and `make layout-png` draws the picture below from it. The two bridges are two rows of ten bent rhigh segments of 1 MOhm, ordered ABBA BAAB with a dummy at each end, so that each side's centroid lies on the core's axis and the two sides' links, taps and sense-node exits are mirror images. comp_n and its vref filter are the mirror image of comp_p, whose input pair is a common-centroid quad, and each filter capacitor lies over its comparator. `signoff run signoff/vettle_core.toml` checks DRC, LVS and the extraction of the core and simulates its offset, and every channel bench simulates the extracted core.
+The sensing core is drawn by the klayout.db script `layout/vettle_core.py`, which places the kit's PCells one at a time and draws every wire by hand-chosen coordinates. `make gds` writes `build/gds/vettle_core.gds`, and `make layout-png` draws the picture below from it. The two bridges are two rows of ten bent rhigh segments of 1 MOhm, ordered ABBA BAAB with a dummy at each end, so that each side's centroid lies on the core's axis and the two sides' links, taps and sense-node exits are mirror images. comp_n and its vref filter are the mirror image of comp_p, whose input pair is a common-centroid quad, and each filter capacitor lies over its comparator. The core measures 114.9 by 93.7 um. `signoff run signoff/vettle_core.toml` checks DRC, LVS and the extraction of the core and simulates its offset, and every channel bench simulates the extracted core.
 
 ![The drawn sensing core: bridges above, comparators with their filters below](doc/vettle_core.png)
 
