@@ -149,6 +149,6 @@ Extraction hung on a Metal2 spacing error
    After the push-pull redraw Magic's ext2spice ran for more than 10 minutes without writing the netlist. The drain lines of XM7 and XM9 passed within 0.03 um on Metal2 (M2.b). With the drains moved to separate heights the extraction takes about 1 s. Run DRC alone first after a change, because the LVS check waits for Magic.
 
 Transfer bench stopped on the extracted core
-   ``signoff sim signoff/vettle.toml transfer --corner typ`` stopped with "timestep too small, cause unrecorded" at 5.995 us, the first comparator decision, so no transfer row was measured. The same bench with the core as a schematic ran through (-41 to 41, the same codes as below). The extraction leaves the body of each of the 22 rhigh segments as a floating node of about 21.6 fF to vssa, held by a 1e15 Ohm resistor. A copy of signoff's deck ran through with ``xtrtol=1``, and also with ``xtrtol=2`` once those nodes and their capacitors were removed, and both gave the codes in the table. Neither the bench's options nor the extraction is part of the layout, so the transfer rows stay unmeasured on the extracted core until one of them changes.
+   ``signoff sim signoff/vettle.toml transfer --corner typ`` stopped with "timestep too small, cause unrecorded" at 5.995 us, the first comparator decision, so no transfer row was measured. The same bench with the core as a schematic ran through with the same codes as in the table. The extraction leaves the body of each of the 22 rhigh segments as a floating node of about 21.6 fF to vssa, held by a 1e15 Ohm resistor. A copy of signoff's deck ran through with ``xtrtol=1``, and also with ``xtrtol=2`` once those nodes and their capacitors were removed, and both gave the codes in the table. Neither the bench's options nor the extraction is part of the layout, so the transfer rows stay unmeasured on the extracted core until one of them changes.
 
 The planted layout fault (``tests/faults/bridge_tap_three.patch``) lands the lower tap of bridge_p on the second contact of its first segment, so the tap sits three segments above inp and the fourth segment hangs from the tap. The core bench reads 133.66 to 133.77 fF of offset in the coarse range at the three corners. signoff's LVS catches this slip as well, because the hanging segment leaves a resistor end on a net of its own (7 merged resistors in the layout against 6). A slip that shorts the first lower segment instead also fails LVS, which compares the merged series length of each half (945.87 um drawn against 1261.2 um).
