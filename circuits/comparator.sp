@@ -31,8 +31,8 @@ XM6 out2 stage1 vdda vdda sg13_lv_pmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u 
 
 * output buffer
 * Two inverters, because stage1 falls and out2 rises as in rises above ref.
-XM7 outb out2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM8 outb out2 vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 outb out2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, so out2 carries little load
+XM8 outb out2 vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice XM7 for a threshold near mid-supply
 XM9 out outb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the window gate and one cell input, about 10 fF
 XM10 out outb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
