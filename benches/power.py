@@ -14,9 +14,13 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LOGIC_NETLIST = ROOT / "build/power/vettle_logic.sp"
 LOGIC_IMAGE = ROOT / "build/rtl/vettle_logic"
 
+RESET_RELEASE = 3e-6
 FIRST_STROBE = 4.037e-6
 PERIOD = 8e-6
 END = FIRST_STROBE + PERIOD + 0.05e-6
+# The logic half starts 0.5 us before reset is released, on a settled supply, because the
+# kit-cell logic costs about two minutes of CPU per simulated microsecond
+LOGIC_START = RESET_RELEASE - 0.5e-6
 IDEAL_CODE = 20
 CODE_TOLERANCE = 2
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -70,6 +74,20 @@ def compress(times, values, tolerance):
     kept_values.append(kept_values[-1] + slope * (times[-1] - kept_times[-1]))
     kept_times.append(times[-1])
     return kept_times, kept_values
+
+
+def from_start(times, values, start):
+    """Samples from start on, with time counted from start and repeated time points dropped."""
+    samples = {}
+    for index, time in enumerate(times):
+        if time >= start:
+            if not samples and index > 0 and time > start:
+                share = (start - times[index - 1]) / (time - times[index - 1])
+                samples[0.0] = values[index - 1] + share * (values[index] - values[index - 1])
+            samples[time - start] = values[index]
+    if len(samples) < 2:
+        raise ValueError(f"fewer than two samples after {start} s")
+    return list(samples), list(samples.values())
 
 
 def figures(text, names):
@@ -147,7 +165,7 @@ def channel_deck(inputs):
 .include {STDCELLS}
 {inlined(ROOT / 'circuits/vettle.sp')}
 {inlined(ROOT / 'benches/logic_cosim.sp')}
-.param first_strobe={FIRST_STROBE} period={PERIOD} reset_release=3u fine=0
+.param first_strobe={FIRST_STROBE} period={PERIOD} reset_release={RESET_RELEASE} fine=0
 
 * Sensor at +8 fF, proof mass at vssa
 cpos inp vssa 274f
@@ -173,7 +191,9 @@ print analog_w code
 
 
 def logic_deck(ports, inputs, outputs, waveforms):
-    """Second half: the synthesised logic alone, on the first half's recorded inputs."""
+    """Second half: the synthesised logic alone, on the first half's recorded inputs.
+
+    Its time starts at LOGIC_START of the first half."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     loads = output_loads()
     sources, meters = [], []
@@ -193,11 +213,11 @@ def logic_deck(ports, inputs, outputs, waveforms):
 .include {STDCELLS}
 .include {LOGIC_NETLIST}
 
-* Logic supply behind its meter, ramped as in the channel half
-vsupply_l supply_l 0 pwl(0 0 1u {vdd})
+* Logic supply behind its meter
+vsupply_l supply_l 0 {vdd}
 vmeter_l supply_l meter_l 0
 rsupply_l meter_l vlogic 1
-vsupply_load vload 0 pwl(0 0 1u {vdd})
+vsupply_load vload 0 {vdd}
 
 * Recorded inputs, and the interface cells that load the outputs on a rail of their own
 {chr(10).join(sources)}
@@ -207,10 +227,10 @@ xlogic {connections} vlogic 0 vettle_logic
 set num_threads=1
 save i(vmeter_l) v(supply_l) v(vlogic) {' '.join(f'v(in_{port}) i(vin_{port})' for port in inputs)}
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-tran 5n {END}
+tran 5n {END - LOGIC_START}
 let logic_power = v(supply_l)*i(vmeter_l) - {' - '.join(meters)}
-meas tran logic_w avg logic_power from={FIRST_STROBE} to={FIRST_STROBE + PERIOD}
-{CODE_DECODE.format(supply='v(vlogic)', p='', read=FIRST_STROBE + PERIOD - 0.05e-6)}
+meas tran logic_w avg logic_power from={FIRST_STROBE - LOGIC_START} to={FIRST_STROBE + PERIOD - LOGIC_START}
+{CODE_DECODE.format(supply='v(vlogic)', p='', read=FIRST_STROBE + PERIOD - 0.05e-6 - LOGIC_START)}
 print logic_w code
 .endc
 .end
@@ -232,9 +252,7 @@ def main():
         name = next((key for key in columns if key.lower() == f"v(xchannel.l_{port})"), None)
         if name is None:
             raise ValueError(f"the channel half recorded no waveform for {port}")
-        # Drop repeated time points, which ngspice can write at a breakpoint
-        samples = dict(zip(columns["time"], columns[name]))
-        waveforms[port] = compress(list(samples), list(samples.values()), 0.002)
+        waveforms[port] = compress(*from_start(columns["time"], columns[name], LOGIC_START), 0.002)
     print(f"power: recorded {len(inputs)} logic inputs, "
           f"{sum(len(times) for times, _ in waveforms.values())} PWL points in all", flush=True)
 

@@ -101,3 +101,14 @@ def test_figures_reads_print_lines():
 def test_figures_fails_when_one_is_missing():
     with pytest.raises(ValueError, match="code"):
         power.figures("analog_w = 1.5e-05\n", ["analog_w", "code"])
+
+
+def test_from_start_shifts_time_and_interpolates_the_first_point():
+    times, values = power.from_start([0.0, 1e-6, 2e-6, 2e-6, 3e-6], [0.0, 1.0, 2.0, 2.5, 3.0], 1.5e-6)
+    assert times == pytest.approx([0.0, 0.5e-6, 1.5e-6])
+    assert values == pytest.approx([1.5, 2.5, 3.0])
+
+
+def test_from_start_fails_when_the_record_ends_first():
+    with pytest.raises(ValueError):
+        power.from_start([0.0, 1e-6], [0.0, 1.0], 1.5e-6)
