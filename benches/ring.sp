@@ -112,16 +112,21 @@ let i_frozen_na = -1e9*i_frozen
 print ib_ring_ua window_ns f_ring_mhz edges late_edges clk_drift_mv drift_mv frozen rest_ok i_armed_na i_run_ua i_frozen_na
 
 * Repeat at the trim extremes
-* A shorter run, because only the frequency is taken from it
+* Shorter runs, because only the frequency is taken from them. A failed
+* measure would keep the value of the run before, so each starts from -1.
 alterparam k3 = 0
 alterparam tfree = 600n
 reset
 tran 50p 420n
 let th = 0.5*v(vddd_src)[0]
+let t_a = -1
+let t_b = -1
 meas tran t_a when v(ring_clk)=$&th rise=2
 meas tran t_b when v(ring_clk)=$&th rise=7
+let f0_ok = (t_a gt 0)*(t_b gt t_a)
+set f0_ok = $&f0_ok
 let f_trim0_mhz = 5/(t_b-t_a)/1e6
-print f_trim0_mhz
+set f_trim0_mhz = $&f_trim0_mhz
 alterparam k3 = 1
 alterparam k2 = 1
 alterparam k1 = 1
@@ -129,9 +134,23 @@ alterparam k0 = 1
 reset
 tran 50p 420n
 let th = 0.5*v(vddd_src)[0]
+let t_a = -1
+let t_b = -1
 meas tran t_a when v(ring_clk)=$&th rise=2
 meas tran t_b when v(ring_clk)=$&th rise=7
+let f15_ok = (t_a gt 0)*(t_b gt t_a)
 let f_trim15_mhz = 5/(t_b-t_a)/1e6
-print f_trim15_mhz
+
+* Fit the law over the trim codes, 0.75 to 1.21875 of the leg current
+* Values of the run before are carried in variables, because its vectors
+* belong to another plot.
+let f0_ok = $f0_ok
+let f_trim0_mhz = $f_trim0_mhz
+if f0_ok*f15_ok
+  let law_exponent = ln(f_trim15_mhz/f_trim0_mhz)/ln(1.625)
+  print f_trim0_mhz f_trim15_mhz law_exponent
+else
+  echo "error: no ring frequency at trim 0000 or 1111"
+end
 .endc
 .end
