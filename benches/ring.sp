@@ -1,8 +1,10 @@
 Vettle ring oscillator bench
 
 * Window timing
-.param tw = 40n
-.param topen = 350n
+* The window opens 1 us after arm, as in a conversion, because the legs kick
+* ib_ring when they switch on and it settles over a few hundred ns.
+.param tw = 120n
+.param topen = 1.2u
 .param tclose = {topen+tw}
 .param tfree = {tclose+1.02u}
 .param k3 = 1 k2 = 0 k1 = 0 k0 = 0
@@ -47,99 +49,192 @@ XBt2 trim2 t2_i vlog 0 sg13g2_buf_2
 XBt1 trim1 t1_i vlog 0 sg13g2_buf_2
 XBt0 trim0 t0_i vlog 0 sg13g2_buf_2
 
-* Load ring_clk with one cell input and a wire
-Xring vddd 0 cmp_p cmp_n arm rst trim3 trim2 trim1 trim0 ib_ring ring_clk ring_osc
+* Load ring_clk and each tap with one cell input and a wire
+Xring vddd 0 cmp_p cmp_n arm rst trim3 trim2 trim1 trim0 ib_ring ring_clk tap1 tap2 tap3 tap4 ring_osc
 XBload clk_out ring_clk vlog 0 sg13g2_buf_1
 XCw ring_clk 0 cparasitic c=5f
+XBload1 tap1_out tap1 vlog 0 sg13g2_buf_1
+XCw1 tap1 0 cparasitic c=5f
+XBload2 tap2_out tap2 vlog 0 sg13g2_buf_1
+XCw2 tap2 0 cparasitic c=5f
+XBload3 tap3_out tap3 vlog 0 sg13g2_buf_1
+XCw3 tap3 0 cparasitic c=5f
+XBload4 tap4_out tap4 vlog 0 sg13g2_buf_1
+XCw4 tap4 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save ring_clk cmp_n cmp_p vddd_src vddd xring.n0 xring.n1 xring.n2 xring.n3 xring.n4 i(Vddd) i(Vrr)
-tran 50p 1500n
+save ring_clk tap1 tap2 tap3 tap4 cmp_n cmp_p vddd_src xring.n0 xring.n1 xring.n2 xring.n3 xring.n4 i(Vddd) i(Vrr)
+tran 0.5n 2450n
 
 * Find thresholds and window edges
 let th = 0.5*v(vddd_src)[0]
-meas tran ib_ring avg i(Vrr) from=300n to=340n
+meas tran ib_ring avg i(Vrr) from=1100n to=1190n
 let ib_ring_ua = ib_ring*1e6
 meas tran t_open when v(cmp_n)=$&th rise=1
 meas tran t_close when v(cmp_p)=$&th rise=1
 let window_ns = (t_close-t_open)*1e9
 
 * Measure the ring frequency inside the window
+* A failed measure would keep the value of an earlier one, so each starts from -1.
+let t_a = -1
+let t_b = -1
 meas tran t_a when v(ring_clk)=$&th rise=2
-meas tran t_b when v(ring_clk)=$&th rise=7
-let f_ring_mhz = 5/(t_b-t_a)/1e6
+meas tran t_b when v(ring_clk)=$&th rise=5
+let period = (t_b-t_a)/3
+let f_ring_mhz = 1e-6/period
+let stage_delay_ns = 1e9*period/10
+let f8_ok = (t_a gt 0)*(t_b gt t_a)
+
+* Time the ten transitions of one period on the squared outputs
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
+let t5 = -1
+let t6 = -1
+let t7 = -1
+let t8 = -1
+let t9 = -1
+meas tran t1 when v(tap1)=$&th fall=1 td=$&t_a
+meas tran t2 when v(tap2)=$&th rise=1 td=$&t_a
+meas tran t3 when v(tap3)=$&th fall=1 td=$&t_a
+meas tran t4 when v(tap4)=$&th rise=1 td=$&t_a
+meas tran t5 when v(ring_clk)=$&th fall=1 td=$&t_a
+meas tran t6 when v(tap1)=$&th rise=1 td=$&t5
+meas tran t7 when v(tap2)=$&th fall=1 td=$&t5
+meas tran t8 when v(tap3)=$&th rise=1 td=$&t5
+meas tran t9 when v(tap4)=$&th fall=1 td=$&t5
+let t_next = t_a+period
+let steps = vector(10)
+let steps[0] = t1-t_a
+let steps[1] = t2-t1
+let steps[2] = t3-t2
+let steps[3] = t4-t3
+let steps[4] = t5-t4
+let steps[5] = t6-t5
+let steps[6] = t7-t6
+let steps[7] = t8-t7
+let steps[8] = t9-t8
+let steps[9] = t_next-t9
+let order_ok = (vecmin(steps) gt 0)*(t1 gt 0)*(t6 gt 0)*f8_ok
+let step_spread_pct = 100*(vecmax(steps)-vecmin(steps))/mean(steps)
 
 * Count edges in the window and after it
 let hi = v(ring_clk) gt th
 let n = length(hi)
 let step = abs(hi[1,n-1]-hi[0,n-2])
 let tt = time[1,n-1]
-let t_hold = t_close+1n
+let t_hold = t_close+2n
 let t_end = t_close+1u
 let edges = mean(step*(tt gt t_open)*(tt lt t_hold))*(n-1)
 let late_edges = mean(step*(tt ge t_hold)*(tt lt t_end))*(n-1)
+foreach tap tap1 tap2 tap3 tap4
+  let hi = v($tap) gt th
+  let step = abs(hi[1,n-1]-hi[0,n-2])
+  let late_edges = late_edges+mean(step*(tt ge t_hold)*(tt lt t_end))*(n-1)
+end
 
 * Check that every node holds still after the window
-* The stage nodes may move 150 mV, because turning the sources off throws up
-* to 0.14 V of channel charge onto them (typ), which then leaks back.
+* The stage nodes may move 150 mV, because turning the stages off throws channel
+* charge onto them, which then leaks back.
 let t_from = t_close+10n
 meas tran pp_clk pp v(ring_clk) from=$&t_from to=$&t_end
+meas tran pp_t1 pp v(tap1) from=$&t_from to=$&t_end
+meas tran pp_t2 pp v(tap2) from=$&t_from to=$&t_end
+meas tran pp_t3 pp v(tap3) from=$&t_from to=$&t_end
+meas tran pp_t4 pp v(tap4) from=$&t_from to=$&t_end
 meas tran pp_n0 pp v(xring.n0) from=$&t_from to=$&t_end
 meas tran pp_n1 pp v(xring.n1) from=$&t_from to=$&t_end
 meas tran pp_n2 pp v(xring.n2) from=$&t_from to=$&t_end
 meas tran pp_n3 pp v(xring.n3) from=$&t_from to=$&t_end
 meas tran pp_n4 pp v(xring.n4) from=$&t_from to=$&t_end
 let clk_drift_mv = 1000*pp_clk
+let tap_drift_mv = 1000*max(max(pp_t1, pp_t2), max(pp_t3, pp_t4))
 let drift_mv = 1000*max(max(pp_n0, max(pp_n1, pp_n2)), max(pp_n3, pp_n4))
-let frozen = (clk_drift_mv lt 20)*(drift_mv lt 150)*(late_edges eq 0)
+let frozen = (clk_drift_mv lt 20)*(tap_drift_mv lt 20)*(drift_mv lt 150)*(late_edges eq 0)
+
+* Read the frozen levels
+meas tran clk_end find v(ring_clk) at=$&t_end
+meas tran tap1_end find v(tap1) at=$&t_end
+meas tran tap2_end find v(tap2) at=$&t_end
+meas tran tap3_end find v(tap3) at=$&t_end
+meas tran tap4_end find v(tap4) at=$&t_end
+let clk_frozen = clk_end gt th
+let tap1_frozen = tap1_end gt th
+let tap2_frozen = tap2_end gt th
+let tap3_frozen = tap3_end gt th
+let tap4_frozen = tap4_end gt th
 
 * Check the rest state before the window and after rst
-meas tran clk_before find v(ring_clk) at=340n
 let t_rest = t_end+80n
+meas tran clk_before find v(ring_clk) at=1190n
 meas tran clk_after find v(ring_clk) at=$&t_rest
-let rest_ok = (clk_before lt 0.1*th)*(clk_after lt 0.1*th)
+meas tran tap1_before find v(tap1) at=1190n
+meas tran tap1_after find v(tap1) at=$&t_rest
+meas tran tap2_before find v(tap2) at=1190n
+meas tran tap2_after find v(tap2) at=$&t_rest
+meas tran tap3_before find v(tap3) at=1190n
+meas tran tap3_after find v(tap3) at=$&t_rest
+meas tran tap4_before find v(tap4) at=1190n
+meas tran tap4_after find v(tap4) at=$&t_rest
+let low = 0.2*th
+let high = 2*th-low
+let rest_ok = (clk_before lt low)*(clk_after lt low)*(tap1_before gt high)*(tap1_after gt high)
+let rest_ok = rest_ok*(tap2_before lt low)*(tap2_after lt low)*(tap3_before gt high)*(tap3_after gt high)
+let rest_ok = rest_ok*(tap4_before lt low)*(tap4_after lt low)
 
 * Measure supply current armed, running and frozen
-meas tran i_armed avg i(Vddd) from=250n to=340n
+meas tran i_armed avg i(Vddd) from=1100n to=1190n
 meas tran i_run avg i(Vddd) from=$&t_open to=$&t_close
 let t_idle = t_close+100n
 meas tran i_frozen avg i(Vddd) from=$&t_idle to=$&t_end
-let i_armed_na = -1e9*i_armed
+let i_armed_ua = -1e6*i_armed
 let i_run_ua = -1e6*i_run
-let i_frozen_na = -1e9*i_frozen
+let i_frozen_ua = -1e6*i_frozen
 
-print ib_ring_ua window_ns f_ring_mhz edges late_edges clk_drift_mv drift_mv frozen rest_ok i_armed_na i_run_ua i_frozen_na
+if f8_ok
+  print ib_ring_ua window_ns f_ring_mhz stage_delay_ns step_spread_pct order_ok edges late_edges
+else
+  echo "error: no ring frequency at trim 1000"
+end
+print clk_drift_mv tap_drift_mv drift_mv frozen clk_frozen tap1_frozen tap2_frozen tap3_frozen tap4_frozen
+print rest_ok i_armed_ua i_run_ua i_frozen_ua
 
 * Repeat at the trim extremes
-* Shorter runs, because only the frequency is taken from them. A failed
-* measure would keep the value of the run before, so each starts from -1.
+* Each run stops a little after the fifth edge of ring_clk, because the ring
+* takes most of the simulation time. A failed measure would keep the value
+* of the run before, so each starts from -1.
+let t_stop0 = t_open+7*1.45*period
+let t_stop15 = t_open+7*period
+set t_stop0 = $&t_stop0
+set t_stop15 = $&t_stop15
 alterparam k3 = 0
-alterparam tfree = 600n
+alterparam tfree = 1.7u
 reset
-tran 50p 420n
+tran 0.5n $t_stop0
 let th = 0.5*v(vddd_src)[0]
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(ring_clk)=$&th rise=2
-meas tran t_b when v(ring_clk)=$&th rise=7
+meas tran t_b when v(ring_clk)=$&th rise=5
 let f0_ok = (t_a gt 0)*(t_b gt t_a)
 set f0_ok = $&f0_ok
-let f_trim0_mhz = 5/(t_b-t_a)/1e6
+let f_trim0_mhz = 3e-6/(t_b-t_a)
 set f_trim0_mhz = $&f_trim0_mhz
 alterparam k3 = 1
 alterparam k2 = 1
 alterparam k1 = 1
 alterparam k0 = 1
 reset
-tran 50p 420n
+tran 0.5n $t_stop15
 let th = 0.5*v(vddd_src)[0]
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(ring_clk)=$&th rise=2
-meas tran t_b when v(ring_clk)=$&th rise=7
+meas tran t_b when v(ring_clk)=$&th rise=5
 let f15_ok = (t_a gt 0)*(t_b gt t_a)
-let f_trim15_mhz = 5/(t_b-t_a)/1e6
+let f_trim15_mhz = 3e-6/(t_b-t_a)
 
 * Fit the law over the trim codes, 0.75 to 1.21875 of the leg current
 * Values of the run before are carried in variables, because its vectors

@@ -1,159 +1,220 @@
 * Vettle gated ring oscillator
 
-.subckt ring_osc vddd vssd cmp_p cmp_n arm rst trim3 trim2 trim1 trim0 ib_ring ring_clk
+.subckt ring_osc vddd vssd cmp_p cmp_n arm rst trim3 trim2 trim1 trim0 ib_ring ring_clk tap1 tap2 tap3 tap4
+Xgate vddd vssd cmp_p cmp_n arm rst rst_n run runb bias_on bias_off hold sense ring_gate
+Xbias vddd vssd ib_ring trim3 trim2 trim1 trim0 bias_on bias_off vbp vbn ring_bias
 
-* Set the leg current over ib_ring at trim 1000
-* Tune f_ring here. Near 451 MHz, f_ring rises only about as ratio^0.35,
-* because a larger leg also raises Vov of the stage devices and the bank
-* gain falls below ratio. 12 gives 452 MHz (ring bench, typ).
-.param ratio = 12
-.param wref = {32*0.15u/ratio}
+* stages, at rest n0 = 0, n1 = 1, n2 = 0, n3 = 1, n4 = 0
+XS0 n4 n0 vbp vbn run runb vddd rst vddd vssd ring_stage
+XS1 n0 n1 vbp vbn run runb rst_n vssd vddd vssd ring_stage
+XS2 n1 n2 vbp vbn run runb vddd rst vddd vssd ring_stage
+XS3 n2 n3 vbp vbn run runb rst_n vssd vddd vssd ring_stage
+XS4 n3 n4 vbp vbn run runb vddd rst vddd vssd ring_stage
 
-* Reference diode
-* wref: 32 bank units of 0.15 um over ratio, same length as the bank
-XMref ib_ring ib_ring vssd vssd sg13_lv_nmos w={wref} l=0.5u as={wref*0.34u} ad={wref*0.34u} ps={2*(wref+0.34u)} pd={2*(wref+0.34u)}
-* about 2 pF. It soaks up the charge that the bank drain throws back at each
-* window edge (below 1 mV), because the diode alone gives ib_ring only ~30 uS.
-XCref ib_ring vssd cap_cmim w=36u l=36u
-
-* Invert rst and the comparator outputs
-* Minimum logic here and below, PMOS at twice the NMOS width
-XMrip rst_n rst vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMrin rst_n rst vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMpip cmp_pb cmp_p vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMpin cmp_pb cmp_p vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMnip cmp_nb cmp_n vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMnin cmp_nb cmp_n vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* Form window = cmp_p xor cmp_n as AOI22
-* Series pairs at twice the inverter width
-XMx1 xor_p cmp_p vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx2 xor_p cmp_n vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx3 window cmp_pb xor_p vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx4 window cmp_nb xor_p vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx5 window cmp_p xor_a vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMx6 xor_a cmp_n vssd vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMx7 window cmp_pb xor_b vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMx8 xor_b cmp_nb vssd vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* Gate with arm and rst_n
-XMg1 run_n arm vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMg2 run_n window vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMg3 run_n rst_n vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMg4 run_n window nand_a vssd sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMg5 nand_a arm nand_b vssd sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMg6 nand_b rst_n vssd vssd sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* Drive run and runb
-* 2 um and 1 um, because each line carries five stage switches and a kick capacitor
-XMg7 run run_n vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg8 run run_n vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg9 runb run vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg10 runb run vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Trimmed bank, 24 units plus 1, 2, 4 and 8 (unit 0.15 um by 0.5 um)
-* Short bank, because its gate charge changes as the drain rises at each
-* window edge and that charge lands on ib_ring. Trim switches scale with their leg.
-XMb fb ib_ring vssd vssd sg13_lv_nmos w=3.6u l=0.5u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XMt0 fb trim0 fb0 vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMc0 fb0 ib_ring vssd vssd sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMt1 fb trim1 fb1 vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMc1 fb1 ib_ring vssd vssd sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt2 fb trim2 fb2 vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMc2 fb2 ib_ring vssd vssd sg13_lv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMt3 fb trim3 fb3 vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMc3 fb3 ib_ring vssd vssd sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* Head bias, live only while run is high
-XMbs vbp run fb vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* same size as every stage source, so a stage carries the leg current
-XMpd vbp vbp vddd vddd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* Minimum pull-up, it only holds the line between windows
-XMpu vbp run vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Kick vbp down from vddd to near its working point as the window opens, and
-* back up as it closes. The leg alone needs ~2 ns to pull the line down.
-XCkp runb vbp cap_cmim w=2.8u l=2.8u
-
-* Foot bias
-* 10% over the head copy, which evens the rise and fall delays at typ
-XMfp hn vbp vddd vddd sg13_lv_pmos w=0.88u l=0.2u as=0.299p ad=0.299p ps=2.44u pd=2.44u
-XMfs vbn runb hn vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMnd vbn vbn vssd vssd sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMpd2 vbn runb vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Same kick for vbn, sized to land near its working point at typ
-XCkn vbn run cap_cmim w=2u l=2u
-
-* Stages
-XS0 n4 n0 vbp vbn run runb vddd vssd ring_stage
-XS1 n0 n1 vbp vbn run runb vddd vssd ring_stage
-XS2 n1 n2 vbp vbn run runb vddd vssd ring_stage
-XS3 n2 n3 vbp vbn run runb vddd vssd ring_stage
-XS4 n3 n4 vbp vbn run runb vddd vssd ring_stage
-
-* Hold the rest state (n1 and n3 high), so n0 rises first on release
-* Long and narrow, because minimum devices leak frozen nodes towards the rest
-* state at ff and 85 C. rst has microseconds to act.
-XMr0 n0 rst vssd vssd sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMr1 n1 rst_n vddd vddd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMr2 n2 rst vssd vssd sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMr3 n3 rst_n vddd vddd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMr4 n4 rst vssd vssd sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* Stretch run by four inverters for the output hold
-* Minimum inverters, a few hundred ps in all
-XMd1 run_d1 run vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd2 run_d1 run vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd3 run_d2 run_d1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd4 run_d2 run_d1 vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd5 run_d3 run_d2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd6 run_d3 run_d2 vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd7 run_d4 run_d3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd8 run_d4 run_d3 vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* hold = !(run + run_d4), so the hold starts after the Schmitt has settled
-XMh1 hold_a run vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMh2 hold run_d4 hold_a vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMh3 hold run vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMh4 hold run_d4 vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMh5 sense hold vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMh6 sense hold vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* Square n0 with a Schmitt trigger
-* Small input devices, because n0 carries them as extra stage load. The
-* trigger is cut off during the hold and a weak keeper holds ring_clk, so a
-* frozen n0 that leaks across the threshold gives no late edge and no
-* crowbar current.
-* Hold switches wider than the stack that they feed
-XMs0 se hold vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs1 sp n0 se vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2 sa n0 sp vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3 sp sa vssd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs4 sn n0 sf vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMs5 sa n0 sn vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMs6 sn sa vddd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMs7 sf sense vssd vssd sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* Keeper at L = 3 um. A stronger one skews the ring_clk duty cycle at slow.
-XMk1 sa ring_clk vddd vddd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMk2 sa ring_clk vssd vssd sg13_lv_nmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* rest state ring_clk = 0, set while the trigger is held
-XMk3 sa rst_n vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* one standard-cell input and about 5 fF of wire
-XMo1 ring_clk sa vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo2 ring_clk sa vssd vssd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* square every stage node with the same buffer
+XB0 n0 ring_clk hold sense rst_n vssd vddd vssd ring_buffer
+XB1 n1 tap1 hold sense vddd rst vddd vssd ring_buffer
+XB2 n2 tap2 hold sense rst_n vssd vddd vssd ring_buffer
+XB3 n3 tap3 hold sense vddd rst vddd vssd ring_buffer
+XB4 n4 tap4 hold sense rst_n vssd vddd vssd ring_buffer
 .ends ring_osc
 
+
+* Window gate, bias enable and output hold
+.subckt ring_gate vdd vss cmp_p cmp_n arm rst rst_n run runb bias_on bias_off hold sense
+
+* invert rst and the comparator outputs
+XMrp rst_n rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum logic, PMOS at twice the NMOS width
+XMrn rst_n rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpp cmp_pb cmp_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMpn cmp_pb cmp_p vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMnp cmp_nb cmp_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnn cmp_nb cmp_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* window = cmp_p xor cmp_n, as an AOI22
+XMx1 xor_p cmp_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pairs at twice the inverter width
+XMx2 xor_p cmp_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMx3 window cmp_pb xor_p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMx4 window cmp_nb xor_p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMx5 window cmp_p xor_a vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMx6 xor_a cmp_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMx7 window cmp_pb xor_b vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMx8 xor_b cmp_nb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* run_n = !(window & arm & rst_n)
+XMg1 run_n arm vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMg2 run_n window vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMg3 run_n rst_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMg4 run_n window nand_a vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; three in series
+XMg5 nand_a arm nand_b vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMg6 nand_b rst_n vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* drive run and runb
+* Each line carries five stage switches of about 10 um, near 70 fF.
+XMg7 run run_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; edges near 60 ps into the switch gates
+XMg8 run run_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMg9 runb run vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMg10 runb run vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* bias_off = !(arm & rst_n & !(cmp_p & cmp_n))
+* The bias lines settle while armed, long before the window opens, and are
+* cut once both comparators have fired, so the frozen stages leak through
+* two off devices in series.
+XMf1 fired_n cmp_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf2 fired_n cmp_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf3 fired_n cmp_p fired_a vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf4 fired_a cmp_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMe1 bias_off arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMe2 bias_off rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMe3 bias_off fired_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMe4 bias_off arm bias_a vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMe5 bias_a rst_n bias_b vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMe6 bias_b fired_n vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMe7 bias_on bias_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* delay run by four inverters for the output hold
+XMd1 run_d1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a few hundred ps in all
+XMd2 run_d1 run vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd3 run_d2 run_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd4 run_d2 run_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd5 run_d3 run_d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd6 run_d3 run_d2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd7 run_d4 run_d3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd8 run_d4 run_d3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* hold = !(run | run_d4), so the hold starts after the Schmitt triggers have settled
+XMh1 hold_a run vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives five hold switches
+XMh2 hold run_d4 hold_a vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMh3 hold run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMh4 hold run_d4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMh5 sense hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMh6 sense hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends ring_gate
+
+
+* Bias lines and trim
+* The head line vbp is the gate of a replica of the stage's pull-up path
+* (run switch, input switch, bleed and source, every switch fully on), and
+* vbn of the pull-down path, so a stage carries the leg current whatever
+* its switches drop.
+.subckt ring_bias vdd vss ib_ring trim3 trim2 trim1 trim0 bias_on bias_off vbp vbn
+
+* reference and trimmed bank, 24 units plus 1, 2, 4 and 8
+* Units of 0.15 um by 8 um, each a finger of the same width, because this
+* PDK's devices do not scale with W and its halo implants give even a 2 um
+* unit about 4 % more current for 50 mV more drain voltage. The bank's drain
+* follows vbp, which falls about 50 mV from trim 0000 to 1111 at slow, and
+* a narrow 8 um unit moves under 1 % there.
+XMref ib_ring ib_ring vss vss sg13_lv_nmos w=1.35u l=8u ng=9 as=0.459p ad=0.459p ps=3.38u pd=3.38u ; nine units, a leg of 3.56 x ib_ring at trim 1000 and 90.6 MHz at typ, tune f_ring here
+XCref ib_ring vss cap_cmim w=36u l=36u ; about 2 pF, soaks up the charge that the bank throws back when the legs switch
+XMb fb ib_ring vss vss sg13_lv_nmos w=3.6u l=8u ng=24 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMt0 fb trim0 fb0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the units, under 5 mV at slow where the switches have little overdrive
+XMc0 fb0 ib_ring vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMt1 fb trim1 fb1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMc1 fb1 ib_ring vss vss sg13_lv_nmos w=0.3u l=8u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt2 fb trim2 fb2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMc2 fb2 ib_ring vss vss sg13_lv_nmos w=0.6u l=8u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMt3 fb trim3 fb3 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMc3 fb3 ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* head leg, live while bias_on
+XMbs vbp bias_on fb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, its source sits near 0.4 V
+XHps hr vss vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u ; replica of the stage's pull-up path
+XHpi hs vss hr vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XHbp hs vbp hr vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XHpc vbp vbp hs vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMpu vbp bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the stage sources off between windows
+XCp vbp vdd cap_cmim w=12u l=12u ; about 0.2 pF, holds vbp while the five stage sources switch
+
+* foot leg
+* A second bank and a long PMOS mirror feed the pull-down replica. A copy of
+* the pull-up replica would put its short source at a drain voltage 0.3 V
+* from the replica's, and the foot current would then fall 2.4 % against
+* the head over the trim codes at slow.
+XMd fd ib_ring vss vss sg13_lv_nmos w=3.6u l=8u ng=24 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMu0 fd trim0 fd0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMv0 fd0 ib_ring vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMu1 fd trim1 fd1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMv1 fd1 ib_ring vss vss sg13_lv_nmos w=0.3u l=8u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMu2 fd trim2 fd2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMv2 fd2 ib_ring vss vss sg13_lv_nmos w=0.6u l=8u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMu3 fd trim3 fd3 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMv3 fd3 ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMds vpm bias_on fd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpm vpm vpm vdd vdd sg13_lv_pmos w=10u l=1u ng=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; near weak inversion, so that the copy stays saturated above vbn at slow
+XMpn vbn vpm vdd vdd sg13_lv_pmos w=11u l=1u ng=22 as=3.74p ad=3.74p ps=22.68u pd=22.68u ; 22 fingers against 20, a 10 % stronger pull-down gives the best law at slow
+XMpv vpm bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the copy off between windows, with no switch in its drain
+XNnc vbn vbn ns vss sg13_lv_nmos w=0.16u l=0.13u as=0.0544p ad=0.0544p ps=1u pd=1u ; replica of the stage's pull-down path
+XNbn ns vbn nr vss sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XNni ns vdd nr vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNns nr vdd vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMpd vbn bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCn vbn vss cap_cmim w=12u l=12u
+.ends ring_bias
+
+
 * Starved inverter
-* The sources sit next to the output and the switching devices next to the
-* rails. The other way round, the precharged source node dumps its charge
-* into the output and the stage no longer follows its bias current.
-.subckt ring_stage in out vbp vbn run runb vdd vss
-* Cut both rails outside the window, so that a frozen node leaks through two
-* off devices in series. Input devices stay small, because they load the previous node.
-XMps hr runb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMpi hs in hr vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* same size as the head diode
-XMpc out vbp hs vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* same size as the foot diode
-XMnc out vbn fs vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMni fs in fr vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMns fr run vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* The sources sit next to the output and the switches next to the rails. A
+* bleed on the bias line keeps the source node from collapsing while the
+* input switch is off, because the charge that would restore it at the next
+* edge does not scale with the current.
+.subckt ring_stage in out vbp vbn run runb rest_high_n rest_low vdd vss
+
+* pull-up path
+XMps hr runb vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u ; wide, because only the gate line and not the ring carries its gate
+XMpi hs in hr vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; about four times the source's strength, and the previous node's main load
+XMbp hs vbp hr vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; bleed, sized with the source for the best law at slow
+XMpc out vbp hs vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; small, because its channel charge does not scale with the current
+
+* pull-down path
+XMnc out vbn fs vss sg13_lv_nmos w=0.16u l=0.13u as=0.0544p ad=0.0544p ps=1u pd=1u ; 0.13 um, whose halo threshold keeps a frozen high node from leaking away at ff and 85 C
+XMbn fs vbn fr vss sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMni fs in fr vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMns fr run vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* rest state
+* Both kinds on every node, so that every node carries the same load. Two
+* short devices in series, because halo implants give a 0.13 um device a
+* higher threshold than a long one, and a frozen node at ff and 85 C must
+* not leak towards the rest state.
+XMrh out rest_high_n rh vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMrh2 rh rest_high_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMrl out rest_low rl vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMrl2 rl rest_low vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends ring_stage
+
+
+* Output buffer
+* A Schmitt trigger squares the stage node. It is cut off a few hundred ps
+* after the window closes and a weak keeper then holds the output, so a
+* frozen node that leaks across the threshold gives no late edge and no
+* crowbar current.
+.subckt ring_buffer in out hold sense rest_low_n rest_high vdd vss
+
+* Schmitt trigger, sa = !in
+XMs0 se hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; hold switches wider than the stack they feed
+XMs1 sp in se vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; the NMOS stack at twice the PMOS width puts the thresholds a little below mid-supply, which evens the tap steps at slow and typ
+XMs2 sa in sp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMs3 sp sa vss vdd sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak feedback, about 0.1 V of hysteresis at typ
+XMs4 sn in sf vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs5 sa in sn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs6 sn sa vdd vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMs7 sf sense vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* keeper, live only during the hold
+* A keeper that also ran with the trigger would widen its hysteresis, and on
+* the slow ramps of this ring that skews the rising and falling taps.
+XMk1 ka out vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, it only holds the node against leakage
+XMk2 sa sense ka vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk3 sa hold kb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk4 kb out vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* rest state, set while the trigger is held
+XMk5 sa rest_low_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMk6 sa rest_high vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* output
+XMo1 out sa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one cell input and about 5 fF of wire
+XMo2 out sa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends ring_buffer
