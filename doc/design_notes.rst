@@ -48,23 +48,129 @@ Filtered vref follows its own input
 Ring oscillator
 ---------------
 
+The ring is a gated ring oscillator of five current-starved stages that runs near 90 MHz at typical and trim 4'b1000. Each of the ten stage transitions of a period is one code of 1.11 ns, as in the gated-ring TDC of Straayer and Perrott ("A Multi-Path Gated Ring Oscillator TDC With First-Order Noise Shaping", IEEE Journal of Solid-State Circuits, 2009). The window ``cmp_p xor cmp_n``, gated by ``arm`` and ``rst``, switches every stage at both rails, so the ring freezes where it is when the window closes. A buffer squares each stage node, and the logic reads the frozen taps after its crossing synchronisers and forms code = 5 x (edges of ``ring_clk``) + (stages ``n1`` to ``n4`` switched since the last ``n0`` edge) - 4. While ``rst`` is high the nodes rest at ``n0`` = 0, ``n1`` = 1, ``n2`` = 0, ``n3`` = 1, ``n4`` = 0, and ``n0`` rises first on release.
+
+The stage sources sit on two bias lines, ``vbp`` and ``vbn``, which are the gates of replicas of the stage's pull-up and pull-down paths with every switch fully on. The lines are live from ``arm`` on, so they sit at their working point when the window opens. Once both comparators have fired the lines go to the rails, and a frozen stage then leaks only through two off devices in series. The frequency follows ``ib_ring`` and so the bridges' resistor corner, which puts it near 60 MHz at slow and 134 MHz at fast. The legs come from trimmed banks on ``ib_ring``, with a leg current of 1 + (k - 8)/32 of nominal, where k is the trim code.
+
+The subcircuits are ``ring_gate`` (window gate, bias enable and output hold), ``ring_bias`` (reference, trim banks and the two replica legs), ``ring_stage`` (starved inverter with its rest devices) and ``ring_buffer`` (Schmitt trigger, hold and keeper).
+
+.. list-table:: ``ring_osc`` ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vddd``, ``vssd``
+     - supply
+     - ring supply
+   * - ``cmp_p``, ``cmp_n``
+     - in
+     - comparator outputs, the window is their exclusive or
+   * - ``arm``
+     - in
+     - enables the window and the bias legs
+   * - ``rst``
+     - in
+     - sets the rest state and turns the legs off
+   * - ``trim3`` to ``trim0``
+     - in
+     - leg current 1 + (k - 8)/32 of nominal
+   * - ``ib_ring``
+     - in
+     - reference current from the bias block, about 4 x (vdda/2)/R_r
+   * - ``ring_clk``
+     - out
+     - squared ``n0``, the logic counts both edges
+   * - ``tap1`` to ``tap4``
+     - out
+     - squared ``n1`` to ``n4``, high when the node is high
+
+You can check the ring with the ring bench, which holds it at its bias point behind kit cells and prints the frequency at trims 0000, 1000 and 1111, the law exponent ln(f15/f0)/ln(1.625), the ten tap steps of one period, the frozen levels and their drift over 1 us, and the supply current. The table gives the figures of the ring bench on the schematic.
+
+.. list-table:: Ring bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - f at trim 0000, 1000, 1111 (MHz)
+     - 67.4, 90.6, 110.5
+     - 45.9, 60.4, 72.9
+     - 100.3, 133.7, 162.7
+   * - law exponent (at least 0.9)
+     - 1.017
+     - 0.953
+     - 0.997
+   * - mean stage delay (ns)
+     - 1.104
+     - 1.655
+     - 0.748
+   * - spread of the ten tap steps, (max - min)/mean
+     - 13.8 %
+     - 31.9 %
+     - 42.3 %
+   * - current armed, running, frozen (uA)
+     - 22.5, 55.4, 0.003
+     - 13.6, 32.7, 0.001
+     - 38.2, 100.4, 0.14
+   * - worst frozen node drift in 1 us (mV)
+     - 44
+     - 19
+     - 97
+
+Note that the legs draw their current from ``arm`` until the window closes, about 22 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
+
 Stage gates loaded the reference diode
-   With the stage foot sources on the 2 uA diode, their gate charge moved ``ib_ring`` by 13 mV at every window edge, and the frequency drifted 4 % over a window. The stages are now biased from gated head and foot legs, and only a short bank and a 2 pF MIM sit on ``ib_ring``.
+   With the stage foot sources on the 2 uA diode, their gate charge moved ``ib_ring`` by 13 mV at every window edge, and the frequency drifted 4 % over a window. The stages were then biased from gated head and foot legs, with only a short bank and a 2 pF MIM on ``ib_ring``.
 
 Bias lines settled slowly
-   The head and foot lines needed about 2 ns to leave the rails, so the first edge came 2.4 ns late, a dead zone of about 2 codes. Small MIM capacitors from ``run`` and ``runb`` kick each line to its working point as the window opens and back as it closes.
+   The head and foot lines of the 451 MHz ring needed about 2 ns to leave the rails, so the first edge came 2.4 ns late. Small MIM capacitors from ``run`` and ``runb`` kicked each line to its working point. The gated ring keeps its lines live while armed and needs no kick.
 
 Precharged source node broke the current law
    With the run switch between the current source and the inverter, the precharged node between them dumped its charge into the output, and the slow corner came out 23 % below the law. The current sources sit next to the output and the switching devices next to the rails.
 
-Frozen nodes leaked on at fast
-   Cutting the stages only at the bias lines let frozen nodes leak at ff and 85 C. Run switches at both rails of every stage, and reset devices of 0.15/1 um, hold them better.
-
 Tap froze across the Schmitt threshold
-   At fast the tapped stage froze mid-swing and leaked across the Schmitt threshold, which gave one late edge and 11.5 uA of crowbar current. The Schmitt trigger is switched off a few hundred ps after the window closes, a keeper holds ``ring_clk``, ``rst`` sets the keeper node, and a 3 um keeper with a wider hold switch keeps the duty cycle within 52/48 at slow.
+   At fast the tapped stage froze mid-swing and leaked across the Schmitt threshold, which gave one late edge and 11.5 uA of crowbar current. The Schmitt trigger is switched off a few hundred ps after the window closes, a keeper holds the output, and ``rst`` sets the keeper node.
 
-Frequency is not proportional to the stage current
-   The frequency follows the current only as about I^0.35 to I^0.55, because a larger leg also raises the overdrive of the stage sources and the mirror gain falls below its ratio. Trim therefore moves f by -9.6 % and +7.0 %, against -25 % and +21.9 % of current. The three corners agree within 6 % of the law by compensation. This is open (see the pending list).
+451 MHz ring did not follow its current
+   The first ring (stage legs of 12 x ``ib_ring``) followed its current only as about I^0.35, because a larger leg also raises the overdrive of the stage devices and the switches limit the current. Ring bench, schematic, f at trims 0000, 1000 and 1111: 408.4, 452.0 and 483.8 MHz at typ (exponent 0.35), 276.5, 301.9 and 316.7 MHz at slow (0.28), 580.6, 647.0 and 699.5 MHz at fast (0.38). Its frozen ``n4`` also drifted 1.42 V at fast. Three attempts at about this frequency followed, in the order of their cost.
+
+First attempt, saturated sources and strong switches
+   The stage sources went to 2.4/0.4 um and 1.2/0.4 um (lower overdrive at a longer L), the head and foot diodes alike, and the stage switches to four times their width. Ring bench, schematic, at a leg of 20 x ``ib_ring``: 258.1, 289.5 and 312.3 MHz at typ (0.39). At 40 x ``ib_ring``: 311.7, 340.3 and 356.8 MHz at typ (0.28), 245.1, 254.8 and 260.0 MHz at slow (0.12), 396.4, 437.7 and 464.0 MHz at fast (0.32), and 816 mV of frozen drift at fast. The larger devices load the nodes, so the ring never reached 451 MHz, and more leg current only raised the overdrive again.
+
+Second attempt, bias lines held at their working point
+   The legs ran from ``arm`` instead of the window, the kick capacitors gave way to 0.2 pF on each line, and the stage switches went to twice their width. Ring bench, schematic, leg of 12 x ``ib_ring``: 397.9, 448.0 and 486.0 MHz at typ (0.41), 276.5, 306.8 and 324.8 MHz at slow (0.33), 559.7, 637.3 and 701.2 MHz at fast (0.46), 655 mV of frozen drift at fast, and 52 uA while armed at typ. Steady lines removed the start-up transient but not the weak law.
+
+Third attempt, a mirror that sees the stage's drain voltage
+   On top of the second attempt, both diode legs got replicas of the stage switches and the bank and its reference went to L = 2 um. Ring bench, schematic, leg of 5 x ``ib_ring``: 374.0, 423.5 and 453.2 MHz at typ (0.40), 256.3, 285.0 and 299.7 MHz at slow (0.32), 532.0, 611.6 and 666.3 MHz at fast (0.46). At 7 x ``ib_ring``, 462.8, 518.3 and 551.4 MHz at typ (0.36). With the replica the stages carry their full leg current, which shows that at 220 ps a stage the switches and the charge of the internal nodes set the delay, not the sources. The ring was therefore slowed to about 90 MHz and given four more taps.
+
+Source node collapsed while its switch was off
+   In a stage with the source next to the output, the node between the input switch and the source falls to where the source cuts off, and the falling input pulls it further down through the switch's overlap. The charge that restores it at the next edge does not scale with the current, and a scratch ring with ideal replica bias followed its current only as I^0.87 at slow even at 36 MHz. A small bleed device (gate on the bias line) from the rail side of the input switch to that node, and a source of only 0.4/0.2 um, raised it to about 0.93.
+
+Wide devices did not scale with their width
+   The first gated-ring bank (0.5/2 um units, drawn as single wide devices) gave a leg of 8.7 uA where its ratio gave 6 uA, because a 16 um NMOS at L = 2 um carries 4.9 times the current of a 5.3 um one at the same bias, not 3 times. Every bank device and its reference are now fingers of one width (``ng``).
+
+Bank followed vbp
+   With that bank the exponent came out at 0.55 at typ (ring bench, schematic). Halo implants give even a 2 um unit in weak inversion about 4 % more current for 50 mV more drain voltage, the reference diode sat at 0.25 V and the bank's drain sits at ``vbp``, which falls about 50 mV from trim 0000 to 1111. A cascoded bank reached 0.94 at typ but only 0.895 at slow, where its cascode had 30 to 50 mV across it. Units of 0.15/8 um without a cascode move under 1 % over the trim codes.
+
+Legs kicked ib_ring when they switched on
+   Turning the legs on raised ``ib_ring`` by 11 mV, and it took several hundred ns to settle. With the window 150 ns after ``arm`` the head current read 2.9 % over its ratio at trim 0000 and 4.4 % at 1111 (slow), which flattered the law. The ring bench now opens the window 1 us after ``arm``, as a conversion does, and the head current then lies within 1.1 % of its ratio at every trim.
+
+Foot copy drifted from the head
+   A copy of the pull-up replica fed the pull-down replica, but its short source sat 0.3 V lower in drain voltage than the replica's, so the foot current fell from 1.025 to 1.001 of the head over the trim codes at slow and the exponent was 0.905. A second bank and a long PMOS mirror now feed the foot (1.106 to 1.101 of the head), which gave 0.921 at slow.
+
+Trim switches were starved at slow
+   The trim switches and leg switches sit with their sources near 0.4 V, so at slow the 8-unit switch dropped 22 mV. The switches are four times wider and scale with their units, and the foot copy is turned off at its gate, with no switch in its drain.
+
+Frozen nodes leaked through the reset devices
+   At ff and 85 C a frozen high node fell 817 mV in 1 us, mostly through the 0.15/1 um NMOS reset device. Two 0.13 um devices in series for each rest device, and a 0.13 um NMOS source, bring the worst frozen node to 97 mV at fast and 83 mV at ff, 1.08 V and 85 C.
+
+Tap steps alternated
+   With the first buffer (strong Schmitt feedback and a keeper live while running) the tap steps alternated 1.68 and 0.38 ns at typ and 2.96 and 0.32 ns at slow, because its thresholds sat 0.25 to 0.3 V either side of mid-supply and the rising ramps of the ring are slower than the falling ones. Weak feedback, a keeper live only in the hold and an NMOS stack at twice the PMOS width bring the spread to the figures of the table. The heavier buffer input also raised the exponent at slow from 0.93 to 0.95, and the leg went from 3.2 to 3.56 x ``ib_ring`` to keep about 90 MHz.
+
+Flags of an earlier run were lost
+   The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
 
 Testbenches and logic
 ---------------------
