@@ -117,8 +117,21 @@ let steps[6] = t7-t6
 let steps[7] = t8-t7
 let steps[8] = t9-t8
 let steps[9] = t_next-t9
-let order_ok = (vecmin(steps) gt 0)*(t1 gt 0)*(t6 gt 0)*f8_ok
 let step_spread_pct = 100*(vecmax(steps)-vecmin(steps))/mean(steps)
+
+* Check that n0 moves first on release and the others follow in turn
+let r0 = -1
+let r1 = -1
+let r2 = -1
+let r3 = -1
+let r4 = -1
+meas tran r0 when v(ring_clk)=$&th rise=1
+meas tran r1 when v(tap1)=$&th fall=1
+meas tran r2 when v(tap2)=$&th rise=1
+meas tran r3 when v(tap3)=$&th fall=1
+meas tran r4 when v(tap4)=$&th rise=1
+let first_ok = (r0 gt t_open)*(r1 gt r0)*(r2 gt r1)*(r3 gt r2)*(r4 gt r3)
+let order_ok = (vecmin(steps) gt 0)*(t1 gt 0)*(t6 gt 0)*f8_ok*first_ok
 
 * Count edges in the window and after it
 let hi = v(ring_clk) gt th
@@ -194,9 +207,12 @@ let i_run_ua = -1e6*i_run
 let i_frozen_ua = -1e6*i_frozen
 
 if f8_ok
-  print ib_ring_ua window_ns f_ring_mhz stage_delay_ns step_spread_pct order_ok edges late_edges
+  print ib_ring_ua window_ns f_ring_mhz stage_delay_ns order_ok edges late_edges
 else
   echo "error: no ring frequency at trim 1000"
+end
+if order_ok
+  print step_spread_pct
 end
 print clk_drift_mv tap_drift_mv drift_mv frozen clk_frozen tap1_frozen tap2_frozen tap3_frozen tap4_frozen
 print rest_ok i_armed_ua i_run_ua i_frozen_ua
