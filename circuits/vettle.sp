@@ -8,17 +8,21 @@
 xbias vdda vssa vref ib_comp_p ib_comp_n ib_ring bias
 xcore vdda vssa top tap_p tap_n inp inn vref ib_comp_p ib_comp_n cmp_p cmp_n vettle_core
 xdriver vdda vssa start rst range_q top tap_p tap_n inp inn start_driver
-xring vddd vssd cmp_p cmp_n arm rst trim_q_3 trim_q_2 trim_q_1 trim_q_0 ib_ring ring_clk ring_osc
+xring vddd vssd cmp_p cmp_n arm rst trim_q_3 trim_q_2 trim_q_1 trim_q_0 ib_ring ring_clk tap1 tap2 tap3 tap4 ring_osc
 
 * Logic
 xlogic l_clk l_strobe l_rst_n l_range l_trim_3 l_trim_2 l_trim_1 l_trim_0 l_cmp_p l_cmp_n l_ring_clk
-+ l_code_7 l_code_6 l_code_5 l_code_4 l_code_3 l_code_2 l_code_1 l_code_0 l_valid l_overflow
++ l_tap1 l_tap2 l_tap3 l_tap4 l_code_7 l_code_6 l_code_5 l_code_4 l_code_3 l_code_2 l_code_1 l_code_0 l_valid l_overflow
 + l_start l_rst l_arm l_range_q l_trim_q_3 l_trim_q_2 l_trim_q_1 l_trim_q_0 vddd vssd vettle_logic
 
 * Analog to logic
 xin_cmp_p l_cmp_p cmp_p vddd vssd sg13g2_buf_1
 xin_cmp_n l_cmp_n cmp_n vddd vssd sg13g2_buf_1
 xin_ring l_ring_clk ring_clk vddd vssd sg13g2_buf_1
+xin_tap1 l_tap1 tap1 vddd vssd sg13g2_buf_1
+xin_tap2 l_tap2 tap2 vddd vssd sg13g2_buf_1
+xin_tap3 l_tap3 tap3 vddd vssd sg13g2_buf_1
+xin_tap4 l_tap4 tap4 vddd vssd sg13g2_buf_1
 
 * Logic to analog
 xout_start start l_start vddd vssd sg13g2_buf_2
@@ -74,6 +78,10 @@ xw_ib_ring ib_ring vssd cparasitic c=20f
 xw_cmp_p cmp_p vssd cparasitic c=10f
 xw_cmp_n cmp_n vssd cparasitic c=10f
 xw_ring_clk ring_clk vssd cparasitic c=5f
+xw_tap1 tap1 vssd cparasitic c=5f
+xw_tap2 tap2 vssd cparasitic c=5f
+xw_tap3 tap3 vssd cparasitic c=5f
+xw_tap4 tap4 vssd cparasitic c=5f
 xw_start start vssd cparasitic c=10f
 xw_rst rst vssd cparasitic c=20f
 xw_arm arm vssd cparasitic c=5f

@@ -6,8 +6,8 @@ module vettle_count (
     input  logic       clear,
     input  logic       cmp_p,
     input  logic       cmp_n,
-    output logic [7:0] rise_count,
-    output logic [7:0] fall_count,
+    output logic [4:0] rise_count,
+    output logic [4:0] fall_count,
     output logic       rise_full,
     output logic       fall_full,
     output logic       positive
@@ -31,16 +31,16 @@ endmodule
 module vettle_ripple (
     input  logic       clock,
     input  logic       clear,
-    output logic [7:0] count,
+    output logic [4:0] count,
     output logic       full
 );
 
-  logic [8:0] stage_clock;
+  logic [5:0] stage_clock;
   assign stage_clock[0] = clock;
 
   genvar bit_index;
   generate
-    for (bit_index = 0; bit_index < 8; bit_index++) begin : stage
+    for (bit_index = 0; bit_index < 5; bit_index++) begin : stage
       always_ff @(posedge stage_clock[bit_index] or posedge clear)
         if (clear) count[bit_index] <= 1'b0;
         else count[bit_index] <= ~count[bit_index];
@@ -49,7 +49,7 @@ module vettle_ripple (
   endgenerate
 
   // Hold the wrap of the top bit
-  always_ff @(posedge stage_clock[8] or posedge clear)
+  always_ff @(posedge stage_clock[5] or posedge clear)
     if (clear) full <= 1'b0;
     else full <= 1'b1;
 

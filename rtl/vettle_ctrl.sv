@@ -12,8 +12,9 @@ module vettle_ctrl #(
     input  logic [3:0] trim,
     input  logic       cmp_p,
     input  logic       cmp_n,
-    input  logic [7:0] rise_count,
-    input  logic [7:0] fall_count,
+    input  logic [4:1] tap,
+    input  logic [4:0] rise_count,
+    input  logic [4:0] fall_count,
     input  logic       rise_full,
     input  logic       fall_full,
     input  logic       positive,
@@ -28,13 +29,14 @@ module vettle_ctrl #(
     output logic       overflow
 );
 
-  typedef enum logic [1:0] {IDLE, CLEAR, RELEASE, CONVERT} state_t;
+  typedef enum logic [2:0] {IDLE, CLEAR, RELEASE, CONVERT, READ} state_t;
 
   state_t     state;
   logic [5:0] cycles;
   logic [2:0] strobe_sync;
   logic [1:0] cmp_p_sync;
   logic [1:0] cmp_n_sync;
+  logic [4:1] tap_sync [2];
   logic       range_edge;
   logic [3:0] trim_edge;
   logic       late_strobe;
@@ -55,18 +57,32 @@ module vettle_ctrl #(
       strobe_sync <= 3'b000;
       cmp_p_sync  <= 2'b00;
       cmp_n_sync  <= 2'b00;
+      tap_sync[0] <= 4'b0101;
+      tap_sync[1] <= 4'b0101;
     end else begin
       strobe_sync <= {strobe_sync[1:0], strobe};
       cmp_p_sync  <= {cmp_p_sync[0], cmp_p};
       cmp_n_sync  <= {cmp_n_sync[0], cmp_n};
+      tap_sync[0] <= tap;
+      tap_sync[1] <= tap_sync[0];
     end
 
   wire strobe_rise = strobe_sync[1] & ~strobe_sync[2];
   wire crossed     = cmp_p_sync[1] & cmp_n_sync[1];
   wire timed_out   = cycles == 6'(TIMEOUT_CYCLES);
 
+  // Count ring codes
+  // Each edge of ring_clk (stage n0) is five codes, and each of the stages n1 to n4 that
+  // has followed the last n0 edge adds one. The n0 level comes from the count itself, so
+  // a tap frozen between two thresholds can't make the count and the phase disagree.
+  wire [5:0] edges = {1'b0, rise_count} + {1'b0, fall_count};
+  wire       n0_level = edges[0];
+  wire [4:1] followed = tap_sync[1] ^ {~n0_level, n0_level, ~n0_level, n0_level};
+  wire [2:0] phase = 3'(followed[1]) + 3'(followed[2]) + 3'(followed[3]) + 3'(followed[4]);
+  wire [8:0] codes = 9'(edges) * 9'd5 + 9'(phase);
+
   // Form the signed, saturated code
-  wire [8:0] magnitude = {1'b0, rise_count} + {1'b0, fall_count};
+  wire [8:0] magnitude = codes < 9'd4 ? 9'd0 : codes - 9'd4;
   wire       saturated = rise_full | fall_full | (magnitude > 9'd127);
   wire [6:0] clipped   = saturated ? 7'd127 : magnitude[6:0];
   wire [7:0] signed_code = positive ? {1'b0, clipped} : -{1'b0, clipped};
@@ -115,15 +131,28 @@ module vettle_ctrl #(
         CONVERT: begin
           cycles <= cycles + 1'b1;
           if (strobe_rise) late_strobe <= 1'b1;
-          if (crossed || timed_out) begin
+          if (crossed) begin
+            state <= READ;
+            arm   <= 1'b0;
+          end else if (timed_out) begin
             state    <= IDLE;
-            code     <= crossed ? signed_code : (cmp_n_sync[1] ? 8'd127 : 8'h81);
-            overflow <= saturated | timed_out | late_strobe | strobe_rise;
+            code     <= cmp_n_sync[1] ? 8'd127 : 8'h81;
+            overflow <= 1'b1;
             valid    <= 1'b1;
             start    <= 1'b0;
             arm      <= 1'b0;
             rst      <= 1'b1;
           end
+        end
+        // Read one cycle after the crossings, so the taps have passed their
+        // synchronisers with the ring already frozen
+        READ: begin
+          state    <= IDLE;
+          code     <= signed_code;
+          overflow <= saturated | late_strobe | strobe_rise;
+          valid    <= 1'b1;
+          start    <= 1'b0;
+          rst      <= 1'b1;
         end
         default: state <= IDLE;
       endcase
