@@ -61,14 +61,20 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off each configuration whole
-# Only PASS and OPEN (every miss listed as pending) let the build go on.
+# Both configurations run at once, each into its own log, because the channel's
+# power bench alone takes most of the run. Only PASS and OPEN (every miss listed as
+# pending) let the build go on.
 signoff: all pending
 	@for config in $(CONFIGS); do \
-	  log=build/signoff.$$(basename $$config .toml).log; \
+	  name=$$(basename $$config .toml); \
 	  echo "Signing off $$config"; \
-	  set -o pipefail; signoff run $$config | tee $$log || exit 1; \
-	  tail -n 1 $$log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || exit 1; \
-	done
+	  signoff run $$config 2>&1 | tee build/signoff.$$name.log | sed -u "s/^/[$$name] /" & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/signoff.$$(basename $$config .toml).log; \
+	  tail -n 1 $$log; \
+	  tail -n 1 $$log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

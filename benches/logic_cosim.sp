@@ -6,8 +6,8 @@
 + trim_q_3 trim_q_2 trim_q_1 trim_q_0 vddd vssd
 
 * Read the inputs at mid-supply
-* Explicit 5 ps delays: the bridges default to 1 ns, which would swallow ring edges.
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+* Explicit 50 ps delays: the bridges default to 1 ns, a large share of a ring step.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 ain [clk strobe rst_n range trim_3 trim_2 trim_1 trim_0 cmp_p cmp_n ring_clk tap1 tap2 tap3 tap4]
 + [d_clk d_strobe d_rst_n d_range d_trim_3 d_trim_2 d_trim_1 d_trim_0 d_cmp_p d_cmp_n d_ring_clk
 + d_tap1 d_tap2 d_tap3 d_tap4] to_logic

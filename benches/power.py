@@ -19,7 +19,7 @@ FIRST_STROBE = 4.037e-6
 PERIOD = 8e-6
 END = FIRST_STROBE + PERIOD + 0.05e-6
 # The logic half starts 0.5 us before reset is released, on a settled supply, because the
-# kit-cell logic costs about two minutes of CPU per simulated microsecond
+# kit-cell logic costs about a minute of CPU per simulated microsecond
 LOGIC_START = RESET_RELEASE - 0.5e-6
 IDEAL_CODE = 20
 CODE_TOLERANCE = 2
@@ -177,7 +177,8 @@ set num_threads=1
 set xtrtol=2
 save i(vmeter_a) i(vmeter_d) v(supply_a) v(supply_d) v(vddd) {recorded}
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-tran 5n {END}
+* Largest step 1 ns, as in the transfer bench (timestep too small at 5 ns)
+tran 5n {END} 0 1n
 let supply_power = v(supply_a)*i(vmeter_a) + v(supply_d)*i(vmeter_d)
 meas tran analog_w avg supply_power from={FIRST_STROBE} to={FIRST_STROBE + PERIOD}
 {CODE_DECODE.format(supply='v(vddd)', p='', read=FIRST_STROBE + PERIOD - 0.05e-6)}
@@ -212,6 +213,10 @@ def logic_deck(ports, inputs, outputs, waveforms):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {STDCELLS}
 .include {LOGIC_NETLIST}
+
+* Solve with KLU
+* The kit-cell logic is a few thousand devices with sparse links, and KLU halves the run.
+.options klu
 
 * Logic supply behind its meter
 vsupply_l supply_l 0 {vdd}

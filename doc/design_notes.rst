@@ -212,7 +212,19 @@ Channel benches stalled at a comparator edge
    At slow the cycle bench stopped with "timestep too small, cause unrecorded" right at the first crossing, and the transfer bench (with an earlier ring) once at the seventh conversion. The cycle bench ran through once every MIM was replaced by an ideal capacitor, and also with only the ring's or only the other blocks' MIMs replaced, so no single capacitor is the cause. ngspice cuts trtol from 7 to 1 as soon as XSPICE devices are present, and "cause unrecorded" points to the truncation error control rather than a node that failed to converge. With ``xtrtol=2`` the cycle bench runs through, and with ``xtrtol=7`` it stopped earlier, so the channel benches set ``xtrtol=2``.
 
 Power bench stops at a clock edge
-   With the logic as synthesised kit cells at transistor level, the power bench stops with "timestep too small" (trouble node ``vdda``) at the start of a rising clock edge, 0.5 to 1.3 us into the first conversion. Trap integration, backward Euler, 2 ns clock edges, a looser abstol and vntol, ideal MIM capacitors and the top level without its decoupling capacitors all stopped at a clock edge as well. The row stays open.
+   With the logic as synthesised kit cells at transistor level beside the analog blocks, ngspice stopped the power deck with "timestep too small" at an event of the first conversion, and every change moved the stop rather than removing it. The power bench now runs two halves over one period from strobe to strobe: the channel with the logic in Icarus (about 1 minute), then the kit-cell logic alone on the first half's recorded inputs (about 20 minutes, because the kit-cell logic costs about 2 minutes of CPU per simulated microsecond). Starting the logic half 0.5 us before reset is released, on a settled supply, saved about 2 minutes and changed its figure by 0.04 uW.
+
+A dead bias passed both start-up rows
+   With the start-up kicker left out, the beta multiplier still started on every ramp (3.94 us at slow for the 1 us ramp), because a weak-inversion multiplier creeps out of its zero-current state on leakage and on the ramp's displacement currents. The startup bench now also starts the bias with the multiplier held in that state on a settled supply. Without the kicker the bias then stays dead at slow (live = 0), and with it the dead start settles in 3.7 us.
+
+Only odd codes one LSB apart at 451 MHz
+   With the first ring at 451 MHz the transfer bench read 15, 17 and 17 at +6.0, +6.4 and +6.8 fF at typical, so the odd-and-even row caught a missing 16 on the schematic. The gated ring at 90 MHz gave 14, 15 and 16 at typical.
+
+Element order moved the comparator-edge stall
+   Moving the supplies and pins of the channel benches into one include changed the order of the deck, and the cycle bench at slow then stopped at 8.7265 us with ``xtrtol=2``. On the extracted core with the gated ring, the transfer bench stopped at the first comparator decision at typ and slow. Each of these let one failing run through and not another: ``xtrtol`` at 1, 4 or 7, 50 ps input bridge delays, 500 ps output bridge delays. Neither ``rshunt=1e12``, trapezoidal integration, ``gmin=1e-10`` nor a 10 ns output delay of the Icarus bridge helped. The runs went through with the floating rhigh body nets of the extraction removed, or with the largest time step cut from 5 ns to 1 ns. The channel benches now cap the step at 1 ns, which costs about 40 % more CPU, and every run since has gone through (transfer at typ, slow and fast, cycle at slow, power at typ).
+
+Odd codes only at fast, from the time step
+   With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
 
 Layout
 ------

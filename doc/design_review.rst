@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of the plan and the specification later added two cases on the benches. Each finding below is kept with its failing case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the finding stays open in the pending list of the sign-off (``signoff/pending``).
+The plan was reviewed before any circuit work, and a second reading of the plan and the specification later added two cases on the benches. After the first channel converted, its netlists, waveforms and benches were read again with six conversions at crossings of the corners, which gave findings 16 to 24; finding 25 came from reading the sign-off's description of LVS against the planted layout fault. Each finding below is kept with its failing case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the finding stays open in the pending list of the sign-off (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,59 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - Serious
      - The startup bench ramps from a fully discharged state and compares each of ``ib_comp_p``, ``ib_comp_n`` and ``ib_ring`` with its live window. A dead output makes ``settle_us`` the whole simulated time, and the slowest output is reported.
      - Startup bench, ``bias_startup`` at every corner and both ramps.
+   * - 16
+     - The first ring followed its current only as about I^0.35 to I^0.55, so full scale followed about R^0.5 and a fine conversion at +8 fF read 27 at ss MOS, bcs rhigh, 1.08 V, -40 C, below the 28 of ``full_scale_low``.
+     - Serious
+     - Three attempts at 451 MHz (saturated stage sources, bias lines held while armed, a matched mirror) left the exponent at 0.12 to 0.46, so the plan's fallback was taken: a gated ring at about 90 MHz whose stage sources are biased from replicas of their own pull-up and pull-down paths, with the bias lines live from arm until both comparators have fired. Its exponent is 0.95 to 1.02.
+     - Ring bench (``ring_law`` at every corner); crossing runs (doc/crossings.rst).
+   * - 17
+     - A bridge floorplan ordered ABBA ABBA gives p both row ends and the long links at its high-resistance end, about 1.1 fF of offset coarse and 2.3 fF fine.
+     - Serious
+     - Both rows are ordered ABBA BAAB with a dummy at each end, so the mirror about the core's axis swaps p and n and their links, taps and exits are mirror images.
+     - Core bench (``core_offset``, no mismatch), and ``codes_typical`` and the offset rows on the extracted core.
+   * - 18
+     - The fallback ring at 45 MHz gives half the codes, and a period count and a phase taken from different copies of one tap can disagree by a tap edge (5 codes).
+     - Serious
+     - All five stage outputs are held when the window closes, ten codes a period. The logic counts both edges of ring_clk as five codes each and adds the stages that followed the last edge, taking the level of n0 from the parity of its own count, so a frozen tap can never make the count and the phase disagree.
+     - Transfer bench (``ring_phases`` and ``odd_even`` at every corner); the code sweeps.
+   * - 19
+     - The transfer bench's nine steps are 10 LSB apart and all their ideal codes are even, so a ring that returns to rest would still pass every row.
+     - Serious
+     - The transfer bench ends with conversions at +6.0, +6.4 and +6.8 fF (ideal 15, 16 and 17), which must give both an odd and an even code.
+     - Transfer bench, ``odd_even`` at every corner; the code sweeps in 0.4 fF and 0.2 fF steps (doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst).
+   * - 20
+     - Two periods of the kit-cell logic beside the analog blocks would take most of CI's time, and ngspice stopped that deck at an event of the first conversion.
+     - Serious
+     - The power bench runs two halves over one period from strobe to strobe: the channel with the logic in Icarus, then the kit-cell logic alone on the first half's recorded inputs. Both print their code, which must agree and lie within 2 codes of 20.
+     - Power bench (``power``, ``power_stretch``).
+   * - 21
+     - With vref on the diode side, stage 1 falls as the node rises, so one output inverter would make every code 0.
+     - Minor (wrong for the circuit as built)
+     - The comparator keeps two output inverters, also with the push-pull second stage, so ``cmp`` rises as its node rises through vref.
+     - Transfer bench.
+   * - 22
+     - The offset budget counted 1.0 fF/mV and left out part of the delay mismatch; an RC-ladder model gives 1.2 fF/mV coarse and a sigma of about 2.4 fF.
+     - Minor
+     - Budget corrected. The systematic offset must stay well under 1 fF.
+     - Offset rows on the extracted core, and the core bench's offset without mismatch.
+   * - 23
+     - Reset takes 0.41 us rather than 0.25 us, because the rhigh body drains through the reset switch.
+     - Minor
+     - Conversion budget of 6.3 us against the 8 us period.
+     - Cycle bench (``conversion_time``) on the extracted core.
+   * - 24
+     - Ideal tail currents in the offset or core bench would leave the tail bank's mismatch unsampled.
+     - Minor (wrong for the offset bench as built)
+     - Both benches hold the bias block as transistors.
+     - Offset rows and ``core_offset``.
+   * - 25
+     - LVS merges series resistors and compares no resistor body, so a bridge tapped after three lower segments might match its schematic.
+     - Serious
+     - The planted fault names the core row, which simulates the extracted core. The sign-off's LVS fails it too, because the segment left on the tap counts as a seventh merged resistor.
+     - Planted layout fault (``bridge_tap_three``), caught by ``core_offset`` at every corner.
+   * - 26
+     - A weak-inversion beta multiplier creeps out of its zero-current state on leakage during a supply ramp, so a bias with its kicker left out still passed both start-up rows.
+     - Serious
+     - The startup bench also starts the bias with the multiplier held in its zero-current state (vgn low, vgp high) on a settled supply, and reports the slower of the two starts.
+     - Startup bench (``dead_settle_us``); the planted fault with the kicker left out fails ``bias_live`` and ``bias_startup`` at the slow corner.
+

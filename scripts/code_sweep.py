@@ -30,12 +30,8 @@ def chunk_deck(range_name, inputs):
         ".param vdd=1.2",
         "",
         "* Sensor, proof mass at vssa",
-        "* Half of each step joins inp and half leaves inn at a strobe edge, while rst holds both nodes at 0 V.",
-        ".subckt sensor_step node plate_ground time_switch=1 closing=1 step=0.1f",
-        "rswitch node plate R='closing > 0.5 ? pow(10, 13 - 12*min(max((time - time_switch)/10n, 0), 1))"
-        " : pow(10, 1 + 12*min(max((time - time_switch)/10n, 0), 1))'",
-        "cstep plate plate_ground {step}",
-        ".ends sensor_step",
+        "* Half of each step joins inp and half leaves inn at a strobe edge.",
+        ".include $ROOT/benches/sensor_step.sp",
         f"cpos inp vssa {270 + first / 2:.4f}f",
         f"cneg inn vssa {270 - first / 2 - (count - 1) * step / 2:.4f}f",
     ]
@@ -52,7 +48,8 @@ def chunk_deck(range_name, inputs):
         "set num_threads=1",
         "set xtrtol=2",
         "save v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) v(overflow) v(vddd)",
-        f"tran 5n {end:.3f}u",
+        "* Largest step 1 ns, as in the transfer bench (timestep too small at 5 ns)",
+        f"tran 5n {end:.3f}u 0 1n",
         "let half = v(vddd)/2",
         "let codev = (v(code_0) gt half) + 2*(v(code_1) gt half) + 4*(v(code_2) gt half) + 8*(v(code_3) gt half)",
         "let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code_6) gt half)"
