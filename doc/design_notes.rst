@@ -212,7 +212,7 @@ Channel benches stalled at a comparator edge
    At slow the cycle bench stopped with "timestep too small, cause unrecorded" right at the first crossing, and the transfer bench (with an earlier ring) once at the seventh conversion. The cycle bench ran through once every MIM was replaced by an ideal capacitor, and also with only the ring's or only the other blocks' MIMs replaced, so no single capacitor is the cause. ngspice cuts trtol from 7 to 1 as soon as XSPICE devices are present, and "cause unrecorded" points to the truncation error control rather than a node that failed to converge. With ``xtrtol=2`` the cycle bench runs through, and with ``xtrtol=7`` it stopped earlier, so the channel benches set ``xtrtol=2``.
 
 Power bench stops at a clock edge
-   With the logic as synthesised kit cells at transistor level beside the analog blocks, ngspice stopped the power deck with "timestep too small" at an event of the first conversion, and every change moved the stop rather than removing it. The power bench now runs two halves over one period from strobe to strobe: the channel with the logic in Icarus (about 1 minute), then the kit-cell logic alone on the first half's recorded inputs (about 20 minutes, because the kit-cell logic costs about 2 minutes of CPU per simulated microsecond). Starting the logic half 0.5 us before reset is released, on a settled supply, saved about 2 minutes and changed its figure by 0.04 uW.
+   With the logic as synthesised kit cells at transistor level beside the analog blocks, ngspice stopped the power deck with "timestep too small" at an event of the first conversion, and every change moved the stop rather than removing it. The power bench now runs two halves over one period from strobe to strobe: the channel with the logic in Icarus (about 1 minute), then the kit-cell logic alone on the first half's recorded inputs. The logic half took 29 minutes with ngspice's default solver and 17.5 minutes with KLU, and gave 8.582 and 8.579 uW at typ. A looser reltol of 1e-3 saved under 5 % and moved the figure by 3 %, so only KLU is used. Starting the logic half 0.5 us before reset is released, on a settled supply, saved about 2 minutes and changed its figure by 0.04 uW.
 
 A dead bias passed both start-up rows
    With the start-up kicker left out, the beta multiplier still started on every ramp (3.94 us at slow for the 1 us ramp), because a weak-inversion multiplier creeps out of its zero-current state on leakage and on the ramp's displacement currents. The startup bench now also starts the bias with the multiplier held in that state on a settled supply. Without the kicker the bias then stays dead at slow (live = 0), and with it the dead start settles in 3.7 us.
@@ -285,6 +285,6 @@ Extraction hung on a Metal2 spacing error
    After the push-pull redraw Magic's ext2spice ran for more than 10 minutes without writing the netlist. The drain lines of XM7 and XM9 passed within 0.03 um on Metal2 (M2.b). With the drains moved to separate heights the extraction takes about 1 s. Run DRC alone first after a change, because the LVS check waits for Magic.
 
 Transfer bench stopped on the extracted core
-   ``signoff sim signoff/vettle.toml transfer --corner typ`` stopped with "timestep too small, cause unrecorded" at 5.995 us, the first comparator decision, so no transfer row was measured. The same bench with the core as a schematic ran through with the same codes as in the table. The extraction leaves the body of each of the 22 rhigh segments as a floating node of about 21.6 fF to vssa, held by a 1e15 Ohm resistor. A copy of signoff's deck ran through with ``xtrtol=1``, and also with ``xtrtol=2`` once those nodes and their capacitors were removed, and both gave the codes in the table. Neither the bench's options nor the extraction is part of the layout, so the transfer rows stay unmeasured on the extracted core until one of them changes.
+   ``signoff sim signoff/vettle.toml transfer --corner typ`` stopped with "timestep too small, cause unrecorded" at 5.995 us, the first comparator decision, so no transfer row was measured. The same bench with the core as a schematic ran through with the same codes as in the table. The extraction leaves the body of each of the 22 rhigh segments as a floating node of about 21.6 fF to vssa, held by a 1e15 Ohm resistor. A copy of signoff's deck ran through with ``xtrtol=1``, and also with ``xtrtol=2`` once those nodes and their capacitors were removed, and both gave the codes in the table. Neither the bench's options nor the extraction is part of the layout. The channel benches later capped the time step at 1 ns (see "Element order moved the comparator-edge stall"), and the transfer rows are now measured on the extracted core.
 
 The planted layout fault (``tests/faults/bridge_tap_three.patch``) lands the lower tap of bridge_p on the second contact of its first segment, so the tap sits three segments above inp and the fourth segment hangs from the tap. The core bench reads 133.66 to 133.77 fF of offset in the coarse range at the three corners. signoff's LVS catches this slip as well, because the hanging segment leaves a resistor end on a net of its own (7 merged resistors in the layout against 6). A slip that shorts the first lower segment instead also fails LVS, which compares the merged series length of each half (945.87 um drawn against 1261.2 um).

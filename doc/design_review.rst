@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - A ring that returns to rest when the window closes makes every node switch an even number of times, so the rising and falling counts always agree and only even codes appear (+8 fF coarse read 22, not 20).
      - Serious
      - Closing the window cuts every stage current, so the ring freezes where it stands. Only ``rst`` restores the rest state.
-     - Transfer bench (odd codes appear); the sweep in 0.4 fF steps is pending.
+     - Phases bench (``odd_even`` at every corner); the code sweeps (doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst).
    * - 2
      - The first comparator to fire kicked vref through the drain of the device on the swinging side and moved the second crossing by about 3.8 codes at -16 fF.
      - Serious
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - A weak-inversion beta multiplier makes full scale follow T/vdd, which reaches 53 codes at ff, 1.08 V and 85 C.
      - Serious
      - The ring current comes from a vref/R_r loop on a matched rhigh, so full scale follows R/R_r and the stage capacitance.
-     - Transfer bench at every corner, loop bench (``loop_stability``); the crossing runs are pending.
+     - Transfer bench at every corner, loop bench (``loop_stability``), crossing runs (doc/crossings.rst).
    * - 5
      - A runt pulse on ``ring_clk`` as the window closes could upset a synchronous counter and read 31 as 63 or 0.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - An NMOS tap pull-down could leak 13 nA at ff, 85 C against 83 nA of bridge current.
      - Minor
      - PMOS-only tap drivers, and long or stacked reset switches with at most 0.5 nA off.
-     - Transfer bench at the fast corner; the crossing runs are pending.
+     - Transfer bench at the fast corner, crossing runs (doc/crossings.rst).
    * - 12
      - 150 uV of comparator noise left the noise goal with no margin.
      - Minor
@@ -101,12 +101,12 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - The fallback ring at 45 MHz gives half the codes, and a period count and a phase taken from different copies of one tap can disagree by a tap edge (5 codes).
      - Serious
      - All five stage outputs are held when the window closes, ten codes a period. The logic counts both edges of ring_clk as five codes each and adds the stages that followed the last edge, taking the level of n0 from the parity of its own count, so a frozen tap can never make the count and the phase disagree.
-     - Transfer bench (``ring_phases`` and ``odd_even`` at every corner); the code sweeps.
+     - Phases bench (``ring_phases`` and ``odd_even`` at every corner); the code sweeps.
    * - 19
      - The transfer bench's nine steps are 10 LSB apart and all their ideal codes are even, so a ring that returns to rest would still pass every row.
      - Serious
-     - The transfer bench ends with conversions at +6.0, +6.4 and +6.8 fF (ideal 15, 16 and 17), which must give both an odd and an even code.
-     - Transfer bench, ``odd_even`` at every corner; the code sweeps in 0.4 fF and 0.2 fF steps (doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst).
+     - The phases bench converts at +6.0, +6.4 and +6.8 fF (ideal 15, 16 and 17), which must give both an odd and an even code, and then at +7.2 and +7.6 fF.
+     - Phases bench, ``odd_even`` at every corner; the code sweeps in 0.4 fF and 0.2 fF steps (doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst).
    * - 20
      - Two periods of the kit-cell logic beside the analog blocks would take most of CI's time, and ngspice stopped that deck at an event of the first conversion.
      - Serious

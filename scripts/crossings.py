@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,12 +28,23 @@ BENCHES = {
     "signoff/vettle_core.toml": ["core"],
 }
 
+# Figures of each bench that the report tabulates
+KEY_FIGURES = {
+    "startup": ["settle_us", "live"],
+    "loop": ["phase_margin_deg"],
+    "ring": ["f_ring_mhz", "f_trim0_mhz", "f_trim15_mhz", "law_exponent", "step_spread_pct", "frozen",
+             "rest_ok", "order_ok"],
+    "cycle": ["code_fine", "cycle_us", "converted"],
+    "core": ["offset_coarse_ff", "offset_fine_ff"],
+}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
-def corner_blocks():
-    """TOML corner entries for every crossing that the configurations lack."""
+
+def corner_blocks(config_text):
+    """TOML corner entries for every crossing that the configuration lacks."""
     blocks = []
     for name, process, passives, vdd, temp in CROSSINGS:
-        if process is None:
+        if process is None or f'name = "{name}"' in config_text:
             continue
         blocks.append(f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
                       f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n')
@@ -40,20 +52,46 @@ def corner_blocks():
 
 
 def run_config(config, benches, out, cores):
-    """Run the benches of one configuration at every crossing; return its output and table."""
+    """Run the benches of one configuration at every crossing; return its command, status and table."""
     built = out / Path(config).name
     built.parent.mkdir(parents=True, exist_ok=True)
-    built.write_text(Path(config).read_text() + "\n# Crossings, added for this run only\n" + corner_blocks())
+    text = Path(config).read_text()
+    built.write_text(text + "\n# Crossings, added for this run only\n" + corner_blocks(text))
     corners = ",".join(name for name, *_ in CROSSINGS)
     command = ["signoff", "sim", str(built), *benches, "--corner", corners, "-j", str(cores),
                "--out", str(out / Path(config).stem)]
     print("crossings: " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
     table = out / Path(config).stem / "spec" / "table.md"
-    if result.returncode != 0 or not table.exists():
-        print(result.stdout + result.stderr, file=sys.stderr)
-        raise RuntimeError(f"signoff sim failed on {config}")
-    return " ".join(command), result.stdout, table.read_text()
+    if not table.exists():
+        raise RuntimeError(f"signoff sim wrote no table for {config}")
+    return " ".join(command), result.returncode, table.read_text()
+
+
+def key_figures(folder, bench):
+    """Rows of the bench's key figures, one for each run folder; a missing figure reads 'none'."""
+    rows = []
+    runs = sorted(path for path in (folder / "spec" / bench).iterdir() if path.is_dir())
+    if not runs:
+        raise RuntimeError(f"no runs of {bench} under {folder}")
+    for run in runs:
+        found = {}
+        log = run / "run.log"
+        for line in (log.read_text(errors="replace").splitlines() if log.exists() else []):
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+        rows.append([run.name] + [f"{found[name]:.4g}" if name in found else "none" for name in KEY_FIGURES[bench]])
+    return rows
+
+
+def figure_table(bench, rows):
+    header = ["Run"] + KEY_FIGURES[bench]
+    text = ".. list-table::\n   :header-rows: 1\n\n"
+    for row in [header] + rows:
+        text += f"   * - {row[0]}\n" + "".join(f"     - {cell}\n" for cell in row[1:])
+    return text + "\n"
 
 
 def literal(text):
@@ -71,8 +109,10 @@ def main():
 
     sections = []
     for config, benches in BENCHES.items():
-        command, output, table = run_config(config, benches, out, args.cores)
-        sections.append((config, command, output, table))
+        command, status, table = run_config(config, benches, out, args.cores)
+        folder = out / Path(config).stem
+        figures = [(bench, key_figures(folder, bench)) for bench in benches]
+        sections.append((config, command, status, figures, table))
 
     rows = "".join(f"   * - ``{name}``\n     - {process or 'as the corner'}\n     - {passives or ''}\n"
                    f"     - {vdd or ''}\n     - {temp if temp is not None else ''}\n"
@@ -99,12 +139,16 @@ judgement of each row at these crossings.
      - Temperature (C)
 {rows}
 """
-    for config, command, output, table in sections:
-        report += f"\n{config}\n{'-' * len(config)}\n\nRun: ``{command}``\n\nFigures of every run\n{literal(output)}"
+    for config, command, status, figures, table in sections:
+        verdict = "every row met" if status == 0 else f"exit status {status}, at least one row missed or unmeasured"
+        report += f"\n{config}\n{'-' * len(config)}\n\nRun: ``{command}`` ({verdict}).\n\n"
+        for bench, rows in figures:
+            report += f"Figures of the {bench} bench\n\n{figure_table(bench, rows)}"
         report += f"Rows at the crossings\n{literal(table)}"
     Path(args.report).write_text(report)
     print(f"crossings: wrote {args.report}")
+    return 0 if all(status == 0 for _, _, status, _, _ in sections) else 1
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
