@@ -10,7 +10,7 @@ from pathlib import Path
 
 # Crossings that the specification's ranges allow: name, MOS, passives, vdd, temperature
 CROSSINGS = [
-    ("slow", None, None, None, None),
+    ("slow", "ss", "wcs", 1.08, -40),
     ("ff_bcs_lowv_hot", "ff", "bcs", 1.08, 85),
     ("ss_bcs_lowv_cold", "ss", "bcs", 1.08, -40),
     ("ss_bcs_lowv_hot", "ss", "bcs", 1.08, 85),
@@ -121,8 +121,8 @@ def main():
         figures = [(bench, key_figures(folder, bench)) for bench in benches]
         sections.append((config, command, status, tree, figures, table))
 
-    rows = "".join(f"   * - ``{name}``\n     - {process or 'as the corner'}\n     - {passives or ''}\n"
-                   f"     - {vdd or ''}\n     - {temp if temp is not None else ''}\n"
+    rows = "".join(f"   * - ``{name}``\n     - {process}\n     - {passives}\n"
+                   f"     - {vdd}\n     - {temp}\n"
                    for name, process, passives, vdd, temp in CROSSINGS)
     report = f"""Crossing runs
 =============

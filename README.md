@@ -2,7 +2,7 @@
 
 Vettle is a capacitance-to-digital readout channel for a differential capacitive MEMS accelerometer on IHP SG13G2. It turns the difference between the sensor's two sense capacitors (270 fF common mode, 200 aF per 0.1 g) into a signed 8-bit code at 125 kS/s, in a coarse range of 0.2 g per code over +-8 g or a fine range of 0.1 g per code over +-4 g. It runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is designed at transistor level on the kit's sg13_lv devices, rhigh resistors and MIM capacitors.
 
-A start edge charges both sense nodes through matched rhigh bridges. Two continuous-time comparators fire where each node crosses vref (vdda/2 from an outside divider), so the common-mode capacitance and the supply cancel. The window between the two crossings gates a current-starved ring oscillator, the logic counts both edges of its output, and the order of the crossings gives the sign. The technique follows Lai et al., "A 0.0354 mm2 82 uW 125 KS/s 3-Axis Readout Circuit for Capacitive MEMS Accelerometer", IEEE A-SSCC 2013, Section III.
+A start edge charges both sense nodes through matched rhigh bridges. Two continuous-time comparators fire where each node crosses vref (vdda/2 from an outside divider), so the common-mode capacitance and the supply cancel. The window between the two crossings gates a current-starved ring oscillator of about 90 MHz that freezes where it stands when the window closes. The logic counts both edges of its first stage as five codes each and adds the stages that followed the last edge, read from four taps, so a ring period gives ten codes. The order of the crossings gives the sign. The technique follows Lai et al., "A 0.0354 mm2 82 uW 125 KS/s 3-Axis Readout Circuit for Capacitive MEMS Accelerometer", IEEE A-SSCC 2013, Section III.
 
 ```
              vdda                          vddd
@@ -15,41 +15,62 @@ A start edge charges both sense nodes through matched rhigh bridges. Two continu
    +-------------+                    cmp_p      |   cmp_n
    | bias        | ib_comp_p/n   +---------------v----------------+
    | beta mult.  |-------------->| ring_osc: window gate, freeze, |-- ring_clk
-   | + vref/R_r  |  ib_ring      | 5 starved stages, trim         |
+   | + vref/R_r  |  ib_ring      | 5 starved stages, trim, taps   |-- tap1..tap4
    +-------------+-------------->+--------------------------------+
-        logic (clk 8 MHz, strobe, ring_clk): sequencer, counters, sign, code
+        logic (clk 8 MHz, strobe, ring_clk, taps): sequencer, counters, phase, sign, code
 ```
 
 ## Results
 
-Every figure below comes from the sign-off run of `make test` (the command that CI runs), `signoff run signoff/vettle.toml`, on the schematics with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. Mismatch rows use 40 fixed seeds.
+The channel benches simulate the drawn core from its extraction (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Mismatch rows use 40 fixed seeds at each temperature. The runs behind the figures are:
 
-| Specification row | Limit | Figure | Corner | Source |
+| Run | Command | Tree |
+|---|---|---|
+| A | `signoff sim signoff/vettle.toml transfer --corner typ,slow,fast` | the circuits of cac6fc9, with the five one-LSB conversions still at the end of the transfer deck |
+| B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast` | cac6fc9 |
+| C | `signoff sim signoff/vettle.toml cycle --corner slow` | cac6fc9 |
+| D | `signoff sim signoff/vettle.toml power --corner typ` | cac6fc9, before the logic half was solved with KLU (logic half with KLU: 8.579 uW, same code) |
+| E | `make crossings` (doc/crossings.rst) | cac6fc9 for the channel benches |
+| F | offset bench at slow, -40 and 85 C, 40 samples each (design notes, Layout) | 28ee9fd |
+| G | `signoff run signoff/vettle_core.toml` (design notes, Layout) | 28ee9fd |
+
+| Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 code | typ | schematic |
-| Coarse codes from -16 to +16 fF in 4 fF steps | | -41 -31 -21 -10 0 10 21 31 41 | typ | schematic |
-| | | -40 -30 -20 -10 0 10 20 30 40 | slow | schematic |
-| | | -39 -29 -20 -10 0 10 20 29 39 | fast | schematic |
-| Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | all | schematic |
-| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 39 to 41 codes | all | schematic |
-| Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.12 us (code 39) | slow | schematic; the row asks for the extracted core, which is not drawn yet |
-| Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 1.96 and 1.95 fF) | slow | schematic |
-| Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 1.96 and 2.01 fF) | slow | schematic |
-| Average power, 8 fF coarse (`power`) | at most 75 uW | not measured, see below | typ | schematic |
-| Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.08 us (slow, 100 us ramp); 0.61 to 1.64 us for the 1 us ramp | all | schematic |
-| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg (fast); 80.2 typ, 91.3 slow | all | schematic |
+| Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 (typ), 2 (slow), 1 (fast) | all | A |
+| Coarse codes from -16 to +16 fF in 4 fF steps | | -40 -30 -19 -9 0 9 19 30 40 | typ | A |
+| | | -38 -29 -19 -9 0 9 19 28 38 | slow | A |
+| | | -39 -29 -19 -9 0 9 19 29 39 | fast | A |
+| Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | all | A |
+| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 38 to 40 codes | all | A |
+| Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.37 us (fine code 38) | slow | C |
+| Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 2.23 and 2.14 fF) | slow | F |
+| Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 2.10 and 2.10 fF) | slow | F |
+| Average power, +8 fF coarse (`power`) | at most 75 uW | 24.1 uW (analog 15.5, logic 8.6), code 19 in both halves | typ | D |
+| Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.1 us worst (ff, wcs, 1.32 V, -40 C, 100 us ramp) | crossings | E |
+| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 69.2 deg worst (ff, bcs, 1.08 V, 85 C) | crossings | E |
 | Model against transistors (`model_agreement`) | at most 2 codes | not built yet | | |
 | Input-referred noise, fine (`model_noise`, stretch) | at most 0.3 fF rms | not built yet | | |
 | Logic bench, reset test, flow rows | | not built yet | | |
 
-The power bench runs the synthesised logic as kit cells at transistor level, and ngspice stops it with "timestep too small" at a rising clock edge early in the first conversion, so `power` stands in `signoff/pending`. In the sign-off run the bench stopped 0.72 us after the strobe, just as the start edge was due, and the average up to there was 18.3 uW (bias, both comparators and the clocked logic). That is not the two-period figure that the row asks for, and the signoff run prints no figure for the row.
+Rows of the project's own:
 
-Block figures, from the project's own block benches (`signoff sim signoff/vettle.toml BENCH --corner C`):
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.017 typ, 0.953 slow, 0.997 fast; 0.821 at ss, bcs, 1.08 V, 85 C (pending) | E and the ring bench |
+| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ, slow and fast | B |
+| `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 (codes 14 to 18) at typ, slow and fast | B |
+| `cycle_converts` | 1 | 1 | C |
+| `bias_live` | 1 | 1 at every crossing and ramp | E |
+| `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.0177 to 0.0196 fF | G |
 
-| Block | Bench | Figure |
-|---|---|---|
-| Ring oscillator | ring | 452 MHz at typ (ib_ring 2.00 uA, trim 4'b1000), 302 MHz at slow, 647 MHz at fast; 408 and 484 MHz at trim 4'b0000 and 4'b1111 (typ) |
-| Bias | startup | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA, 5.9 uA in all at typ |
+The fine code at +8 fF (ideal 40) lies between 36 and 41 at every crossing of the corners (run E), inside the 28 to 52 of the full-scale rows.
+
+Block figures, from the ring bench (`signoff sim signoff/vettle.toml ring --corner C` on d3a8bcc, whose ring is the present one) and the startup bench:
+
+| Block | Figure |
+|---|---|
+| Ring oscillator | 90.6 MHz at typ (trim 4'b1000), 60.4 MHz at slow, 133.7 MHz at fast; 67.4 and 110.5 MHz at trim 4'b0000 and 4'b1111 (typ); ten codes a period |
+| Bias | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA at typ |
 
 ## Layout
 
@@ -77,7 +98,7 @@ The second builds everything from source and runs the tests and the whole sign-o
 
     make test
 
-`make test` prints the open items of `signoff/pending` before the sign-off starts. A whole run took 10 minutes on 8 cores here.
+`make test` prints the open items of `signoff/pending` before the sign-off starts, and runs the two configurations at once.
 
 ## Pins
 
@@ -104,6 +125,6 @@ The second builds everything from source and runs the tests and the whole sign-o
 | rtl/ | Conversion logic in SystemVerilog: sequencer (`vettle_ctrl.sv`), counters and sign arbiter (`vettle_count.sv`), top (`vettle_logic.sv`) |
 | benches/ | ngspice testbenches, one for each row group, and the `d_cosim` wrapper of the logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| scripts/ | Synthesis script and the netlist converter |
+| scripts/ | Synthesis script, the netlist converter, and the generators of the crossing runs and code sweeps |
 | doc/ | Design review and design notes |
 | tests/ | Tests of the scripts, with their inputs in `tests/cases/` |
