@@ -11,7 +11,7 @@ Vettle transfer, coarse range, -16 to +16 fF
 * C_p = 262 fF + 2 fF for each closed step and C_n = 278 fF - 2 fF for each, so dC runs from
 * -16 to +16 fF.
 .include $ROOT/benches/sensor_step.sp
-cpos inp vssa 257f
+cpos inp vssa 262f
 cneg inn vssa 262f
 xpos_1 inp vssa sensor_step time_switch={first_strobe + 2*period} closing=1 step=2f
 xpos_2 inp vssa sensor_step time_switch={first_strobe + 3*period} closing=1 step=2f

@@ -226,6 +226,15 @@ Element order moved the comparator-edge stall
 Odd codes only at fast, from the time step
    With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
 
+Ring law short at one crossing
+   The crossing runs (doc/crossings.rst) gave a law exponent of 0.821 at ss MOS, bcs rhigh, 1.08 V and 85 C, where ib_ring is 2.75 uA on the weakest devices, against 0.92 to 1.05 at every other crossing. The same devices gave 0.964 at 1.32 V, so headroom in the stage or its bias at the largest current is the likely cause. The crossing is kept as a corner of the project's own, and the row stays pending until a mend is recorded. The fine code at +8 fF there is 38, so full scale still holds.
+
+Even codes missing in the coarse sweep
+   The coarse sweep at typical (doc/code_sweep_coarse.rst) read every code from -40 to 40 except -20 to -10 and 20 to 28 even, where the code moved by two every second step (21, 21, 23, 23 and so on) while the largest step error stayed 1 code. The missing stretches sit in the later conversions of two chunks and the first two of a third, and the phases bench reads 14 to 18 one LSB apart at every corner. The cause is not found yet. The 5 ns time step once gave the same pattern at fast, so the simulation is a suspect as much as the ring's freeze, and the item stays pending.
+
+Transfer deck lost 5 fF in the split
+   Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.
+
 Layout
 ------
 

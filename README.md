@@ -65,6 +65,8 @@ Rows of the project's own:
 
 The fine code at +8 fF (ideal 40) lies between 36 and 41 at every crossing of the corners (run E), inside the 28 to 52 of the full-scale rows.
 
+The coarse sweep in 0.4 fF steps at typical (`make sweep-coarse`, doc/code_sweep_coarse.rst, tree ab5db3c) reads every code from -40 to 40 except the even codes -20 to -10 and 20 to 28, with a largest step error of 1 code. The cause is not found, and the sweep stands in `signoff/pending` with the fine sweep, which was not run.
+
 Block figures, from the ring bench (`signoff sim signoff/vettle.toml ring --corner C` on d3a8bcc, whose ring is the present one) and the startup bench:
 
 | Block | Figure |
