@@ -26,13 +26,15 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 
 | Run | Command | Tree |
 |---|---|---|
-| A | `signoff sim signoff/vettle.toml transfer --corner typ,slow,fast` | the circuits of cac6fc9, with the five one-LSB conversions still at the end of the transfer deck |
-| B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast` | cac6fc9 |
-| C | `signoff sim signoff/vettle.toml cycle --corner slow` | cac6fc9 |
-| D | `signoff sim signoff/vettle.toml power --corner typ` | cac6fc9, before the logic half was solved with KLU (logic half with KLU: 8.579 uW, same code) |
-| E | `make crossings` (doc/crossings.rst) | cac6fc9 for the channel benches |
+| A | `signoff sim signoff/vettle.toml transfer --corner typ,slow,fast` | the working tree that became cac6fc9, with the five one-LSB conversions still at the end of the transfer deck |
+| B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast` | the working tree that became cac6fc9 |
+| C | `signoff sim signoff/vettle.toml cycle --corner slow` | the working tree that became cac6fc9 |
+| D | `signoff sim signoff/vettle.toml power --corner typ` | the working tree that became cac6fc9, before the logic half was solved with KLU (a copy of its logic half with KLU gave 8.579 uW and the same code) |
+| E | `make crossings` (doc/crossings.rst) | cac6fc9 for the channel benches, dac50af for the core |
 | F | offset bench at slow, -40 and 85 C, 40 samples each (design notes, Layout) | 28ee9fd |
 | G | `signoff run signoff/vettle_core.toml` (design notes, Layout) | 28ee9fd |
+
+In the table, "all" means typ, slow and fast. The sign-off also runs every unrestricted row at the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner. Its transfer figures come only from the sign-off run, because the one private run there used a transfer deck that had lost 5 fF (design notes). Its phases, startup and loop figures (14 to 18, 5.38 us, 71.7 deg) come from `signoff sim signoff/vettle.toml transfer phases startup loop --corner ss_bcs_lowv_hot` on 557bc9a.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
