@@ -34,7 +34,7 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 | F | offset bench at slow, -40 and 85 C, 40 samples each (design notes, Layout) | 28ee9fd |
 | G | `signoff run signoff/vettle_core.toml` (design notes, Layout) | 28ee9fd |
 
-In the table, "all" means typ, slow and fast. The sign-off also runs every unrestricted row at the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner. Its transfer figures come only from the sign-off run, because the one private run there used a transfer deck that had lost 5 fF (design notes). Its phases, startup and loop figures (14 to 18, 5.38 us, 71.7 deg) come from `signoff sim signoff/vettle.toml transfer phases startup loop --corner ss_bcs_lowv_hot` on 557bc9a.
+In the table, "all" means typ, slow and fast. The sign-off also runs every unrestricted row at the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner. Its transfer figures come only from the sign-off run, because the one private run there used a transfer deck that had lost 5 fF (design notes). Its phases, startup and loop figures (14 to 18, 5.38 us, 71.7 deg) come from `signoff sim signoff/vettle.toml transfer phases startup loop --corner ss_bcs_lowv_hot` on dac50af.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
