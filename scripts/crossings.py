@@ -41,20 +41,20 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
 def corner_blocks(config_text):
-    """TOML corner entries for every crossing that the configuration lacks."""
+    """TOML corner entries for every crossing that the configuration and its included file lack."""
     blocks = []
     for name, process, passives, vdd, temp in CROSSINGS:
-        if process is None or f'name = "{name}"' in config_text:
+        if f'name = "{name}"' in config_text:
             continue
         blocks.append(f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
                       f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n')
     return "".join(blocks)
 
 
-def run_config(config, benches, out, cores, reuse):
-    """Run the benches of one configuration at every crossing; return its command, status and table."""
-    table = out / Path(config).stem / "spec" / "table.md"
-    command_file = out / Path(config).stem / "command.txt"
+def run_config(config, benches, out, folder, cores, reuse):
+    """Run the benches of one configuration at every crossing into folder; return its command, status and table."""
+    table = folder / "spec" / "table.md"
+    command_file = folder / "command.txt"
     if reuse and table.exists() and command_file.exists():
         print(f"crossings: reusing the runs in {table.parent.parent}", flush=True)
         command, status, tree = command_file.read_text().split("\n")[:3]
@@ -62,10 +62,12 @@ def run_config(config, benches, out, cores, reuse):
     built = out / Path(config).name
     built.parent.mkdir(parents=True, exist_ok=True)
     text = Path(config).read_text()
-    built.write_text(text + "\n# Crossings, added for this run only\n" + corner_blocks(text))
+    included = re.search(r'^include\s*=\s*"([^"]+)"', text, re.MULTILINE)
+    known = text + (Path(included.group(1)).read_text() if included else "")
+    built.write_text(text + "\n# Crossings, added for this run only\n" + corner_blocks(known))
     corners = ",".join(name for name, *_ in CROSSINGS)
     command = ["signoff", "sim", str(built), *benches, "--corner", corners, "-j", str(cores),
-               "--out", str(out / Path(config).stem)]
+               "--out", str(folder)]
     print("crossings: " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout + result.stderr, flush=True)
@@ -116,8 +118,8 @@ def main():
 
     sections = []
     for config, benches in BENCHES.items():
-        command, status, tree, table = run_config(config, benches, out, args.cores, args.reuse)
         folder = out / Path(config).stem
+        command, status, tree, table = run_config(config, benches, out, folder, args.cores, args.reuse)
         figures = [(bench, key_figures(folder, bench)) for bench in benches]
         sections.append((config, command, status, tree, figures, table))
 
