@@ -113,31 +113,33 @@ You can check the ring with the ring bench, which holds it at its bias point beh
      - slow
      - fast
    * - f at trim 0000, 1000, 1111 (MHz)
-     - 67.4, 90.6, 110.5
-     - 45.9, 60.4, 72.9
-     - 100.3, 133.7, 162.7
+     - 65.5, 89.0, 109.6
+     - 43.9, 58.5, 71.1
+     - 99.3, 134.0, 164.5
    * - law exponent (at least 0.9)
-     - 1.017
-     - 0.953
-     - 0.997
+     - 1.061
+     - 0.992
+     - 1.041
    * - mean stage delay (ns)
-     - 1.104
-     - 1.655
-     - 0.748
+     - 1.123
+     - 1.709
+     - 0.746
    * - spread of the ten tap steps, (max - min)/mean
-     - 13.8 %
-     - 31.9 %
-     - 42.3 %
+     - 13.5 %
+     - 30.8 %
+     - 38.6 %
    * - current armed, running, frozen (uA)
-     - 22.5, 55.4, 0.003
-     - 13.6, 32.7, 0.001
-     - 38.2, 100.4, 0.14
+     - 19.9, 52.5, 0.003
+     - 11.8, 30.4, 0.001
+     - 34.4, 97.1, 0.14
    * - worst frozen node drift in 1 us (mV)
-     - 44
-     - 19
-     - 97
+     - 49
+     - 21
+     - 111
 
-Note that the legs draw their current from ``arm`` until the window closes, about 22 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
+The law is weakest at the crossing ss, 1.08 V, 85 C with bcs rhigh (``ss_bcs_lowv_hot``), where ``ib_ring`` is 2.75 uA. There the ring bench gives 105.9, 140.1 and 168.4 MHz (exponent 0.956), and at ss, 1.08 V, -40 C with bcs rhigh 72.5, 95.9 and 115.9 MHz (0.967).
+
+Note that the legs draw their current from ``arm`` until the window closes, about 20 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
 
 Stage gates loaded the reference diode
    With the stage foot sources on the 2 uA diode, their gate charge moved ``ib_ring`` by 13 mV at every window edge, and the frequency drifted 4 % over a window. The stages were then biased from gated head and foot legs, with only a short bank and a 2 pF MIM on ``ib_ring``.
@@ -186,6 +188,18 @@ Frozen nodes leaked through the reset devices
 
 Tap steps alternated
    With the first buffer (strong Schmitt feedback and a keeper live while running) the tap steps alternated 1.68 and 0.38 ns at typ and 2.96 and 0.32 ns at slow, because its thresholds sat 0.25 to 0.3 V either side of mid-supply and the rising ramps of the ring are slower than the falling ones. Weak feedback, a keeper live only in the hold and an NMOS stack at twice the PMOS width bring the spread to the figures of the table. The heavier buffer input also raised the exponent at slow from 0.93 to 0.95, and the leg went from 3.2 to 3.56 x ``ib_ring`` to keep about 90 MHz.
+
+Law fell short at ss, 1.08 V and 85 C
+   With bcs rhigh the ring bench gave 105.1, 134.8 and 156.6 MHz (exponent 0.821, ``ss_bcs_lowv_hot``), and 0.919 at -40 C. A probe of that run showed a head leg of 7.11 to 10.71 uA over the trims (ratio 1.51 against 1.625), because ``vbp`` and the bank's drain fell to 0.25 V, where a 0.15/8 um unit leaves saturation. The foot leg kept 1.60, but the stage's pull-down current fell from 0.90 to 0.85 of it, because the input is still near 0.7 V while the output swings and its switch then drops 20 to 30 mV against the replica's 5 to 8 mV (probe of the first attempt's ring).
+
+First attempt, shorter bank units
+   Bank and reference units of 0.15/4 um raised the exponent at that corner to 0.880, and units of two 0.15/4 um fingers (same area) to 0.895, with the head ratio at 1.59. A 0.32 um stage source and replica gave 0.818 (no gain), and doubled input switches 0.915 at two thirds of the frequency. The leg currents were right, so the stages still lost the rest.
+
+Second attempt, narrow replica input switches
+   On the paired units, replica input switches of 0.3 um (NMOS) and 0.5 um (PMOS) let each replica drop what a stage switch drops mid-swing, and the reference went to 10.5 units to hold typical near 90 MHz. The exponent came to 0.964, 0.976 at -40 C, 1.066 at typ and 1.048 at fast, but the tap steps at slow spread 43.6 %, because the pull-down was now the faster edge there.
+
+Third attempt, a 0.4 um NMOS replica switch
+   The NMOS replica switch went to 0.4 um (0.5 um gave 67 % at the hot crossing and 19.9 % at typ). Ring bench, schematic: exponent 0.956 at ``ss_bcs_lowv_hot``, 0.967 at ss, 1.08 V, -40 C, 1.061 at typ, 0.992 at slow and 1.041 at fast, with the spread at typ, slow and fast at 13.5, 30.8 and 38.6 %. The spread at the hot crossing went from 41.1 to 56.2 %, because there the pull-down is the slower edge.
 
 Flags of an earlier run were lost
    The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
