@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/vettle_core.gds
 SHELL := /bin/bash
 
-.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings test unit signoff pending clean
+.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins test unit signoff pending clean
 
 all: rtl synth gds
 
@@ -53,6 +53,15 @@ sweep-coarse sweep-fine: sweep-%: all
 # Shortest bench of each block at the crossings of the corners, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# Code bins of the ring over a swept window, one corner after another
+RING_CORNERS ?= typ slow fast
+ring-bins:
+	mkdir -p build/ring_bins
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "ring_bins"\ndeck = "benches/ring_bins.sp"\nminutes = 120\n'; } > build/ring_bins.toml
+	set -o pipefail; for corner in $(RING_CORNERS); do \
+	  signoff sim build/ring_bins.toml ring_bins --corner $$corner -j 1 --out build/ring_bins/$$corner | tee build/ring_bins/$$corner.log || exit 1; \
+	done
 
 # Tests and sign-off
 test: all unit signoff
