@@ -41,7 +41,7 @@ XCload_r load_r vssa cap_cmim w=36u l=36u
 
 * Keep this resistor the size of R_r in the bias, because it gives the expected ib_ring at the corner.
 Vhalf half vssa {vdd/2}
-XRexpected half vssa vssa rhigh w=0.5u l=355u
+XRexpected half vssa vssa rhigh w=0.5u l=370u
 
 .tran 5n {ramp_us*1u + 30u} 0 20n
 

@@ -56,7 +56,7 @@ XRz   cz vfb vssa rhigh w=0.5u l=80u                                            
 
 * drive R_r and the ring output
 XMr   vfb gr vdda vdda sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; ring unit, 0.5 uA, 8 um2 for match, gr near 0.57 V at slow
-XRr   vfb vssa vssa rhigh w=0.5u l=355u                                                      ; R_r, 1.15 MOhm at typ, sets full scale with the bridge segments (40 codes at 16 fF coarse)
+XRr   vfb vssa vssa rhigh w=0.5u l=370u                                                      ; R_r, 1.2 MOhm at typ
 XMo1  ib_ring gr vdda vdda sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; ring unit, m = 4
 XMo2  ib_ring gr vdda vdda sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; ring unit
 XMo3  ib_ring gr vdda vdda sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; ring unit

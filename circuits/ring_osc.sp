@@ -73,20 +73,21 @@ XMe6 bias_b fired_n vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2
 XMe7 bias_on bias_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* hold = !(window & arm & rst_n), a NAND3 beside run_n
-* The buffers are held as the stages are cut, each stack one gate ahead of
-* the stage switches of its own kind: the trigger's pull-up stack (hold) with
-* run_n's timing, its pull-down stack (sense) with run's. A stage node that
-* is still moving when its stage is cut goes on by 0.1 to 0.2 V as the
-* stage's inner nodes share their charge onto it, and a buffer still live
-* then read rising nodes early and falling ones late, which made the odd
-* codes wide and the even codes narrow.
-XMh1 hold window vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives five hold switches and the sense inverter, about 13 um of gate
-XMh2 hold arm vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh3 hold rst_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh4 hold window hold_a vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; three in series
-XMh7 hold_a arm hold_b vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh8 hold_b rst_n vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* delay run by four inverters for the output hold
+XMd1 run_d1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a few hundred ps in all
+XMd2 run_d1 run vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd3 run_d2 run_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd4 run_d2 run_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd5 run_d3 run_d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd6 run_d3 run_d2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd7 run_d4 run_d3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd8 run_d4 run_d3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* hold = !(run | run_d4), so the hold starts after the Schmitt triggers have settled
+XMh1 hold_a run vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives five hold switches
+XMh2 hold run_d4 hold_a vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMh3 hold run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMh4 hold run_d4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMh5 sense hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMh6 sense hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends ring_gate
@@ -94,36 +95,33 @@ XMh6 sense hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 
 * Bias lines and trim
 * The head line vbp is the gate of a replica of the stage's pull-up path
-* (run switch, input switch, bleed and source, with their gates at the
-* rails), and vbn of the pull-down path, so a stage carries the leg current
-* whatever its switches drop. The replica input switches are narrower than
-* the stage's, because a stage's input is still on its ramp while the output
-* swings.
+* (run switch, input switch, bleed and source, every switch fully on), and
+* vbn of the pull-down path, so a stage carries the leg current whatever
+* its switches drop.
 .subckt ring_bias vdd vss ib_ring trim3 trim2 trim1 trim0 bias_on bias_off vbp vbn
 
 * reference and trimmed bank, 24 units plus 1, 2, 4 and 8
-* Units of two 0.15/4 um fingers, every finger of the same width, because
-* this PDK's devices do not scale with W and its halo implants give even a
-* 2 um unit about 4 % more current for 50 mV more drain voltage. The bank's
-* drain follows vbp, which falls to 0.23 V at trim 1111 at ss, 1.08 V and
-* 85 C. A single 0.15/8 um unit sits near its saturation edge there and lost
-* 7 % of the trim range, and the 0.15/4 um pair about 2 %.
-XMref ib_ring ib_ring vss vss sg13_lv_nmos w=3.15u l=4u ng=21 as=1.071p ad=1.071p ps=6.98u pd=6.98u ; 10.5 units, a leg of 3.05 x ib_ring at trim 1000 and 89.0 MHz at typ, tune f_ring here
+* Units of 0.15 um by 8 um, each a finger of the same width, because this
+* PDK's devices do not scale with W and its halo implants give even a 2 um
+* unit about 4 % more current for 50 mV more drain voltage. The bank's drain
+* follows vbp, which falls about 50 mV from trim 0000 to 1111 at slow, and
+* a narrow 8 um unit moves under 1 % there.
+XMref ib_ring ib_ring vss vss sg13_lv_nmos w=1.35u l=8u ng=9 as=0.459p ad=0.459p ps=3.38u pd=3.38u ; nine units, a leg of 3.56 x ib_ring at trim 1000 and 90.6 MHz at typ, tune f_ring here
 XCref ib_ring vss cap_cmim w=36u l=36u ; about 2 pF, soaks up the charge that the bank throws back when the legs switch
-XMb fb ib_ring vss vss sg13_lv_nmos w=7.2u l=4u ng=48 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XMb fb ib_ring vss vss sg13_lv_nmos w=3.6u l=8u ng=24 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMt0 fb trim0 fb0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the units, under 5 mV at slow where the switches have little overdrive
-XMc0 fb0 ib_ring vss vss sg13_lv_nmos w=0.3u l=4u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMc0 fb0 ib_ring vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMt1 fb trim1 fb1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMc1 fb1 ib_ring vss vss sg13_lv_nmos w=0.6u l=4u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMc1 fb1 ib_ring vss vss sg13_lv_nmos w=0.3u l=8u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMt2 fb trim2 fb2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMc2 fb2 ib_ring vss vss sg13_lv_nmos w=1.2u l=4u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMc2 fb2 ib_ring vss vss sg13_lv_nmos w=0.6u l=8u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMt3 fb trim3 fb3 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMc3 fb3 ib_ring vss vss sg13_lv_nmos w=2.4u l=4u ng=16 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMc3 fb3 ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * head leg, live while bias_on
 XMbs vbp bias_on fb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, its source sits near 0.4 V
 XHps hr vss vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u ; replica of the stage's pull-up path
-XHpi hs vss hr vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a third of the stage's, which drops as much as the stage switch does mid-swing
+XHpi hs vss hr vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XHbp hs vbp hr vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHpc vbp vbp hs vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMpu vbp bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the stage sources off between windows
@@ -134,22 +132,22 @@ XCp vbp vdd cap_cmim w=12u l=12u ; about 0.2 pF, holds vbp while the five stage 
 * the pull-up replica would put its short source at a drain voltage 0.3 V
 * from the replica's, and the foot current would then fall 2.4 % against
 * the head over the trim codes at slow.
-XMd fd ib_ring vss vss sg13_lv_nmos w=7.2u l=4u ng=48 as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XMd fd ib_ring vss vss sg13_lv_nmos w=3.6u l=8u ng=24 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMu0 fd trim0 fd0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMv0 fd0 ib_ring vss vss sg13_lv_nmos w=0.3u l=4u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMv0 fd0 ib_ring vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMu1 fd trim1 fd1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMv1 fd1 ib_ring vss vss sg13_lv_nmos w=0.6u l=4u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMv1 fd1 ib_ring vss vss sg13_lv_nmos w=0.3u l=8u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMu2 fd trim2 fd2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMv2 fd2 ib_ring vss vss sg13_lv_nmos w=1.2u l=4u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMv2 fd2 ib_ring vss vss sg13_lv_nmos w=0.6u l=8u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMu3 fd trim3 fd3 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMv3 fd3 ib_ring vss vss sg13_lv_nmos w=2.4u l=4u ng=16 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMv3 fd3 ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMds vpm bias_on fd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpm vpm vpm vdd vdd sg13_lv_pmos w=10u l=1u ng=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; near weak inversion, so that the copy stays saturated above vbn at slow
 XMpn vbn vpm vdd vdd sg13_lv_pmos w=11u l=1u ng=22 as=3.74p ad=3.74p ps=22.68u pd=22.68u ; 22 fingers against 20, a 10 % stronger pull-down gives the best law at slow
 XMpv vpm bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the copy off between windows, with no switch in its drain
 XNnc vbn vbn ns vss sg13_lv_nmos w=0.16u l=0.13u as=0.0544p ad=0.0544p ps=1u pd=1u ; replica of the stage's pull-down path
 XNbn ns vbn nr vss sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XNni ns vdd nr vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; a quarter of the stage's, the stage switch's gate is only near 0.7 V mid-swing at ss and 1.08 V, 0.3 um made the tap steps at slow uneven
+XNni ns vdd nr vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XNns nr vdd vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMpd vbn bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCn vbn vss cap_cmim w=12u l=12u
@@ -188,10 +186,10 @@ XMrl2 rl rest_low vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 
 
 * Output buffer
-* A Schmitt trigger squares the stage node. It is cut off as the window
-* closes, a gate ahead of the stage it reads, and a weak keeper then holds
-* the output, so a frozen node that moves or leaks across the threshold
-* gives no late edge and no crowbar current.
+* A Schmitt trigger squares the stage node. It is cut off a few hundred ps
+* after the window closes and a weak keeper then holds the output, so a
+* frozen node that leaks across the threshold gives no late edge and no
+* crowbar current.
 .subckt ring_buffer in out hold sense rest_low_n rest_high vdd vss
 
 * Schmitt trigger, sa = !in

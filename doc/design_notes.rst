@@ -113,33 +113,31 @@ You can check the ring with the ring bench, which holds it at its bias point beh
      - slow
      - fast
    * - f at trim 0000, 1000, 1111 (MHz)
-     - 65.5, 89.0, 109.6
-     - 43.9, 58.5, 71.1
-     - 99.3, 134.0, 164.5
+     - 67.4, 90.6, 110.5
+     - 45.9, 60.4, 72.9
+     - 100.3, 133.7, 162.7
    * - law exponent (at least 0.9)
-     - 1.061
-     - 0.992
-     - 1.041
+     - 1.017
+     - 0.953
+     - 0.997
    * - mean stage delay (ns)
-     - 1.123
-     - 1.709
-     - 0.746
+     - 1.104
+     - 1.655
+     - 0.748
    * - spread of the ten tap steps, (max - min)/mean
-     - 13.5 %
-     - 30.8 %
-     - 38.6 %
+     - 13.8 %
+     - 31.9 %
+     - 42.3 %
    * - current armed, running, frozen (uA)
-     - 19.9, 52.5, 0.003
-     - 11.8, 30.4, 0.001
-     - 34.4, 97.1, 0.14
+     - 22.5, 55.4, 0.003
+     - 13.6, 32.7, 0.001
+     - 38.2, 100.4, 0.14
    * - worst frozen node drift in 1 us (mV)
-     - 49
-     - 21
-     - 111
+     - 44
+     - 19
+     - 97
 
-The law is weakest at the crossing ss, 1.08 V, 85 C with bcs rhigh (``ss_bcs_lowv_hot``), where ``ib_ring`` is 2.75 uA. There the ring bench gives 105.9, 140.1 and 168.4 MHz (exponent 0.956), and at ss, 1.08 V, -40 C with bcs rhigh 72.5, 95.9 and 115.9 MHz (0.967).
-
-Note that the legs draw their current from ``arm`` until the window closes, about 20 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
+Note that the legs draw their current from ``arm`` until the window closes, about 22 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
 
 Stage gates loaded the reference diode
    With the stage foot sources on the 2 uA diode, their gate charge moved ``ib_ring`` by 13 mV at every window edge, and the frequency drifted 4 % over a window. The stages were then biased from gated head and foot legs, with only a short bank and a 2 pF MIM on ``ib_ring``.
@@ -201,6 +199,9 @@ Second attempt, narrow replica input switches
 Third attempt, a 0.4 um NMOS replica switch
    The NMOS replica switch went to 0.4 um (0.5 um gave 67 % at the hot crossing and 19.9 % at typ). Ring bench, schematic: exponent 0.956 at ``ss_bcs_lowv_hot``, 0.967 at ss, 1.08 V, -40 C, 1.061 at typ, 0.992 at slow and 1.041 at fast, with the spread at typ, slow and fast at 13.5, 30.8 and 38.6 %. The spread at the hot crossing went from 41.1 to 56.2 %, because there the pull-down is the slower edge.
 
+The third attempt was not kept
+   In the channel (transfer bench, extracted core, 753e340) it read -37 to 37 at slow, one code outside ``codes_typical`` (error 3), and -41 to 41 at ``ss_bcs_lowv_hot``, because it slowed the ring 3 % at slow and sped it up 4 % at the hot crossing. With R_r shortened from 370 to 355 um and the buffers held ahead of the cut ("Odd codes wide, even codes narrow", third attempt; c16f60c), the transfer bench met ``codes_typical`` at slow (-38 to 38) and at the hot crossing (-41 to 41), but the phases bench read 14, 15, 17, 17 and 19 at typ and at the hot crossing and 15, 15, 17, 17 and 19 at fast (13 to 17 at slow), so ``ring_phases`` missed at three corners and ``odd_even`` at fast. The ring and R_r of f1a9dfc stay, and ``ring_law`` stays pending at the hot crossing with its best figure, 0.956 on the third attempt.
+
 Flags of an earlier run were lost
    The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
 
@@ -241,10 +242,19 @@ Odd codes only at fast, from the time step
    With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
 
 Ring law short at one crossing
-   The crossing runs (doc/crossings.rst) gave a law exponent of 0.821 at ss MOS, bcs rhigh, 1.08 V and 85 C, where ib_ring is 2.75 uA on the weakest devices, against 0.92 to 1.05 at every other crossing. The same devices gave 0.964 at 1.32 V, so headroom in the stage or its bias at the largest current is the likely cause. The crossing is kept as a corner of the project's own, and the row stays pending until a mend is recorded. The fine code at +8 fF there is 38, so full scale still holds.
+   The crossing runs (doc/crossings.rst) gave a law exponent of 0.821 at ss MOS, bcs rhigh, 1.08 V and 85 C, where ib_ring is 2.75 uA on the weakest devices, against 0.92 to 1.05 at every other crossing. The same devices gave 0.964 at 1.32 V, so headroom in the stage or its bias at the largest current is the likely cause. The crossing is kept as a corner of the project's own, and the row stays pending: the three attempts under the ring reached 0.956, but the ring they left was not kept ("The third attempt was not kept"). The fine code at +8 fF there is 38, so full scale still holds.
 
-Even codes missing in the coarse sweep
-   The coarse sweep at typical (doc/code_sweep_coarse.rst) read every code from -40 to 40 except -20 to -10 and 20 to 28 even, where the code moved by two every second step (21, 21, 23, 23 and so on) while the largest step error stayed 1 code. The missing stretches sit in the later conversions of two chunks and the first two of a third, and the phases bench reads 14 to 18 one LSB apart at every corner. The cause is not found yet. The 5 ns time step once gave the same pattern at fast, so the simulation is a suspect as much as the ring's freeze, and the item stays pending.
+Odd codes wide, even codes narrow
+   The coarse sweep at typical (doc/code_sweep_coarse.rst, on ab5db3c) read every code from -40 to 40 except the even codes -20 to -10 and 20 to 28. The ring bins bench (``make ring-bins``: the window is swept over two ring periods and each code edge found to 1/16 of a stage delay) found the cause in the ring's readout: on eef01ab, whose gate, stages and buffers are those of f1a9dfc and whose bias is the third law attempt's, every odd code was 1.40 ns wide and every even code 0.84 ns at typ (bin spread 49 %), and 1.16 against 0.27 ns at ``ss_bcs_lowv_hot`` (133 %). An odd code begins where a rising stage node is read, an even code where a falling one is. The stage nodes ramp slowly and overlap, so the read depends strongly on the level at which a node counts as moved: on the running ring the node crossings are evenly spaced at about 0.55 V at typ and 0.50 V at the hot crossing, while the frozen read behaved like a level of 0.50 V and 0.36 V. A probe at typ showed that a cut stage's output goes on moving by 0.14 V (rising) to 0.2 V (falling) over the next nanosecond, as the stage's inner nodes share their charge with it, and the buffers were held four inverters after the cut.
+
+First attempt, hold with the cut
+   hold taken from run alone, without the four-inverter delay: at typ the 41 swept windows gave the same codes as before, one for one (the run was stopped before its edge search), because hold still followed the cut by about 0.2 ns.
+
+Second attempt, pull-ups and pull-downs cut together
+   The PMOS rail switches were cut 141 ps after the NMOS ones at typ and 250 ps at the hot crossing (run and runb at their switch thresholds). A pass gate in run's path brought this to -44 and -35 ps, but the bins at typ widened (1.55 and 0.70 ns, spread 74 %) and stayed at the hot crossing (1.12 and 0.31 ns), so the skew was not the cause, and the pass gate was not kept.
+
+Third attempt, buffers held a gate ahead of the cut
+   hold came from a NAND3 beside run_n, and sense (its inverse) switched with run, so each trigger stack is cut one gate before the stage switches of its kind. Bins at typ: 1.33 and 0.91 ns (spread 37 %, worst 19.5 %, no missing bin, no reversal, no bubble), and 129 % at the hot crossing, where the running taps themselves alternate (tap step spread 56 % in the ring bench). A stronger trigger pull-up stack (0.4 and 0.45 um against 0.3 um) evened the running taps at the hot crossing (21 and 8.6 %) and at fast (14 and 4.5 %), but widened them at slow (51 and 59 % against 31 %) and slowed the ring 3.5 to 5 %, so it was not taken. It was not kept with the ring of the third law attempt ("The third attempt was not kept"), and it was not tried on the bias of f1a9dfc. The code sweeps stay pending with this finding.
 
 Transfer deck lost 5 fF in the split
    Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.

@@ -58,7 +58,7 @@ Rows of the project's own:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.017 typ, 0.953 slow, 0.997 fast; 0.821 at ss, bcs, 1.08 V, 85 C (pending) | E and the ring bench |
+| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.017 typ, 0.953 slow, 0.997 fast; 0.821 at ss, bcs, 1.08 V, 85 C (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | E and the ring bench |
 | `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ, slow and fast | B |
 | `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 (codes 14 to 18) at typ, slow and fast | B |
 | `cycle_converts` | 1 | 1 | C |
@@ -67,7 +67,7 @@ Rows of the project's own:
 
 The fine code at +8 fF (ideal 40) lies between 36 and 41 at every crossing of the corners (run E), inside the 28 to 52 of the full-scale rows.
 
-The coarse sweep in 0.4 fF steps at typical (`make sweep-coarse`, doc/code_sweep_coarse.rst, tree ab5db3c) reads every code from -40 to 40 except the even codes -20 to -10 and 20 to 28, with a largest step error of 1 code. The cause is not found, and the sweep stands in `signoff/pending` with the fine sweep, which was not run.
+The coarse sweep in 0.4 fF steps at typical (`make sweep-coarse`, doc/code_sweep_coarse.rst, tree ab5db3c) reads every code from -40 to 40 except the even codes -20 to -10 and 20 to 28, with a largest step error of 1 code. The ring bins bench (`make ring-bins`, benches/ring_bins.sp), which sweeps the window over two ring periods and finds each code edge to 1/16 of a stage delay, shows why: the ring's readout makes every odd code wider than the even codes (1.40 and 0.84 ns at typ, 1.16 and 0.27 ns at ss_bcs_lowv_hot, on eef01ab, whose readout is this ring's). Three attempts at it are recorded in doc/design_notes.rst, none kept, and the sweeps stand in `signoff/pending`; the fine sweep has not been run on this ring.
 
 Block figures, from the ring bench (`signoff sim signoff/vettle.toml ring --corner C` on d3a8bcc, whose ring is the present one) and the startup bench:
 
