@@ -73,21 +73,20 @@ XMe6 bias_b fired_n vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2
 XMe7 bias_on bias_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* delay run by four inverters for the output hold
-XMd1 run_d1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, a few hundred ps in all
-XMd2 run_d1 run vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd3 run_d2 run_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd4 run_d2 run_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd5 run_d3 run_d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd6 run_d3 run_d2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd7 run_d4 run_d3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd8 run_d4 run_d3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* hold = !(run | run_d4), so the hold starts after the Schmitt triggers have settled
-XMh1 hold_a run vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives five hold switches
-XMh2 hold run_d4 hold_a vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMh3 hold run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMh4 hold run_d4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* hold = !(window & arm & rst_n), a NAND3 beside run_n
+* The buffers are held as the stages are cut, each stack one gate ahead of
+* the stage switches of its own kind: the trigger's pull-up stack (hold) with
+* run_n's timing, its pull-down stack (sense) with run's. A stage node that
+* is still moving when its stage is cut goes on by 0.1 to 0.2 V as the
+* stage's inner nodes share their charge onto it, and a buffer still live
+* then read rising nodes early and falling ones late, which made the odd
+* codes wide and the even codes narrow.
+XMh1 hold window vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives five hold switches and the sense inverter, about 13 um of gate
+XMh2 hold arm vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh3 hold rst_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh4 hold window hold_a vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; three in series
+XMh7 hold_a arm hold_b vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh8 hold_b rst_n vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMh5 sense hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMh6 sense hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends ring_gate
@@ -186,10 +185,10 @@ XMrl2 rl rest_low vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 
 
 * Output buffer
-* A Schmitt trigger squares the stage node. It is cut off a few hundred ps
-* after the window closes and a weak keeper then holds the output, so a
-* frozen node that leaks across the threshold gives no late edge and no
-* crowbar current.
+* A Schmitt trigger squares the stage node. It is cut off as the window
+* closes, a gate ahead of the stage it reads, and a weak keeper then holds
+* the output, so a frozen node that moves or leaks across the threshold
+* gives no late edge and no crowbar current.
 .subckt ring_buffer in out hold sense rest_low_n rest_high vdd vss
 
 * Schmitt trigger, sa = !in

@@ -256,6 +256,9 @@ Second attempt, pull-ups and pull-downs cut together
 Third attempt, buffers held a gate ahead of the cut
    hold came from a NAND3 beside run_n, and sense (its inverse) switched with run, so each trigger stack is cut one gate before the stage switches of its kind. Bins at typ: 1.33 and 0.91 ns (spread 37 %, worst 19.5 %, no missing bin, no reversal, no bubble), and 129 % at the hot crossing, where the running taps themselves alternate (tap step spread 56 % in the ring bench). A stronger trigger pull-up stack (0.4 and 0.45 um against 0.3 um) evened the running taps at the hot crossing (21 and 8.6 %) and at fast (14 and 4.5 %), but widened them at slow (51 and 59 % against 31 %) and slowed the ring 3.5 to 5 %, so it was not taken. It was not kept with the ring of the third law attempt ("The third attempt was not kept"), and it was not tried on the bias of f1a9dfc. The code sweeps stay pending with this finding.
 
+Fourth attempt, the third's hold on the ring of f1a9dfc
+   The hold of the third attempt alone (hold from a NAND3 beside run_n, the four-inverter delay dropped), on the stages, bias and R_r (370 um) of f1a9dfc. This is the ring now in use; its figures follow once measured.
+
 Transfer deck lost 5 fF in the split
    Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.
 
