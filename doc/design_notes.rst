@@ -254,25 +254,25 @@ Second attempt, pull-ups and pull-downs cut together
    The PMOS rail switches were cut 141 ps after the NMOS ones at typ and 250 ps at the hot crossing (run and runb at their switch thresholds). A pass gate in run's path brought this to -44 and -35 ps, but the bins at typ widened (1.55 and 0.70 ns, spread 74 %) and stayed at the hot crossing (1.12 and 0.31 ns), so the skew was not the cause, and the pass gate was not kept.
 
 Third attempt, buffers held a gate ahead of the cut
-   hold came from a NAND3 beside run_n, and sense (its inverse) switched with run, so each trigger stack is cut one gate before the stage switches of its kind. Bins at typ: 1.33 and 0.91 ns (spread 37 %, worst 19.5 %, no missing bin, no reversal, no bubble), and 129 % at the hot crossing, where the running taps themselves alternate (tap step spread 56 % in the ring bench). A stronger trigger pull-up stack (0.4 and 0.45 um against 0.3 um) evened the running taps at the hot crossing (21 and 8.6 %) and at fast (14 and 4.5 %), but widened them at slow (51 and 59 % against 31 %) and slowed the ring 3.5 to 5 %, so it was not taken. It was not kept with the ring of the third law attempt ("The third attempt was not kept"), and it was not tried on the bias of f1a9dfc. The code sweeps stay pending with this finding.
+   hold came from a NAND3 beside run_n, and sense (its inverse) switched with run, so each trigger stack is cut one gate before the stage switches of its kind. Bins at typ: 1.33 and 0.91 ns (spread 37 %, worst 19.5 %, no missing bin, no reversal, no bubble), and 129 % at the hot crossing, where the running taps themselves alternate (tap step spread 56 % in the ring bench). A stronger trigger pull-up stack (0.4 and 0.45 um against 0.3 um) evened the running taps at the hot crossing (21 and 8.6 %) and at fast (14 and 4.5 %), but widened them at slow (51 and 59 % against 31 %) and slowed the ring 3.5 to 5 %, so it was not taken. It was not kept with the ring of the third law attempt ("The third attempt was not kept"). The fourth attempt puts it on the bias of f1a9dfc.
 
 Fourth attempt, the third's hold on the ring of f1a9dfc
-   The hold of the third attempt alone (hold from a NAND3 beside run_n, the four-inverter delay dropped), on the stages, bias and R_r (370 um) of f1a9dfc (7a19169). Bins at typ 1.31 and 0.90 ns (spread 37 %), 1.66 ns for every code at slow (0 %), and 1.11 and 0.37 ns at the hot crossing (103 %). The channel kept its figures: transfer -40 to 39 at typ, -38 to 38 at slow and at the hot crossing (``codes_typical`` 2, at its limit), -39 to 39 at fast; codes 14 to 18 at typ and fast and 13 to 17 at slow and the hot crossing in the phases bench; ``ring_law`` 1.017, 0.952, 0.997 and 0.821; 5.37 us at slow; 24.09 uW at typ. The fine sweep read every code from -39 to 39, but the coarse sweep still missed eight even codes (-38 to -30, 32, 34 and 38), because a bin narrower than the 1 LSB step can be stepped over.
+   The hold of the third attempt alone (hold from a NAND3 beside run_n, the four-inverter delay dropped), on the stages, bias and R_r (370 um) of f1a9dfc (7a19169). Bins at typ 1.31 and 0.90 ns (spread 37 %), 1.66 ns for every code at slow (0 %), and 1.11 and 0.37 ns at the hot crossing (103 %). The channel kept its figures (transfer, phases, cycle, power and ring benches on 7a19169 or the working tree that became it): transfer -40 to 39 at typ, -38 to 38 at slow and at the hot crossing (``codes_typical`` 2, at its limit), -39 to 39 at fast; codes 14 to 18 at typ and fast and 13 to 17 at slow and the hot crossing in the phases bench; ``ring_law`` 1.017, 0.952, 0.997 and 0.821; 5.37 us at slow; 24.09 uW at typ. The fine sweep read every code from -39 to 39, but the coarse sweep still missed eight even codes (-38 to -30, 32, 34 and 38), because a bin narrower than the 1 LSB step can be stepped over.
 
 Fifth attempt, trigger thresholds moved up
-   The trigger's NMOS stack was twice the PMOS width, which put its thresholds below mid-supply. Each ratio below keeps the same gate area on the stage node (bin spread at typ, slow, fast and the hot crossing):
+   The trigger's NMOS stack was twice the PMOS width, which put its thresholds below mid-supply. Each ratio below keeps the same gate area on the stage node (bin spread at typ, slow, fast and the hot crossing, with -- where no run was made):
 
    ============  =====  =====  =====  =====
    PMOS / NMOS   typ    slow   fast   hot
    ============  =====  =====  =====  =====
-   0.3 / 0.6     37 %   0 %           103 %
+   0.3 / 0.6     37 %   0 %    --     103 %
    0.45 / 0.45   13 %   51 %   25 %   38 %
-   0.5 / 0.4     13 %   51 %          25 %
+   0.5 / 0.4     13 %   51 %   --     25 %
    0.6 / 0.3     51 %   77 %   25 %   12 %
-   0.75 / 0.15   77 %                 49 %
+   0.75 / 0.15   77 %   --     --     49 %
    ============  =====  =====  =====  =====
 
-   Every corner wants its own ratio, from 0.3 / 0.6 at slow to 0.6 / 0.3 at the hot crossing, so a fixed threshold cannot read the slow ramps evenly at all of them. The ring is fast against the trigger at the hot crossing (136 MHz on ss devices), where the weak PMOS stack's delay dominates, and slow at the slow corner (60 MHz), where the threshold level does. 0.5 / 0.4 has the smallest worst spread, but at slow its odd codes are 0.75 LSB wide and its even codes 1.25 LSB, and the phases bench there read 14, 14, 16, 16 and 17 (``odd_even`` and ``ring_phases`` missed). The trigger of the fourth attempt stays. Runs: ``make ring-bins`` on 7a19169 and on copies of it with each ratio, and the phases bench at all four corners on the copy with 0.5 / 0.4.
+   Every corner wants its own ratio, from 0.3 / 0.6 at slow to 0.6 / 0.3 at the hot crossing, so a fixed threshold cannot read the slow ramps evenly at all of them. A likely reason, not tested on its own, is that the ring is fast against the trigger at the hot crossing (136 MHz on ss devices), so the weak PMOS stack's delay counts most there, while at slow (60 MHz) the threshold level does. 0.5 / 0.4 has the smallest worst spread, but at slow its odd codes are 0.75 LSB wide and its even codes 1.25 LSB, and the phases bench there read 14, 14, 16, 16 and 17 (``odd_even`` and ``ring_phases`` missed). The trigger of the fourth attempt stays. Runs: ``make ring-bins`` on 7a19169 and on copies of it with each ratio, and the phases bench at all four corners on the copy with 0.5 / 0.4.
 
 Transfer deck lost 5 fF in the split
    Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.

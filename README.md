@@ -26,21 +26,21 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 
 | Run | Command | Tree |
 |---|---|---|
-| A | `signoff sim signoff/vettle.toml transfer --corner typ,slow,fast` | the working tree that became cac6fc9, with the five one-LSB conversions still at the end of the transfer deck |
-| B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast` | the working tree that became cac6fc9 |
-| C | `signoff sim signoff/vettle.toml cycle --corner slow` | the working tree that became cac6fc9 |
-| D | `signoff sim signoff/vettle.toml power --corner typ` | the working tree that became cac6fc9, before the logic half was solved with KLU (a copy of its logic half with KLU gave 8.579 uW and the same code) |
+| A | `signoff sim signoff/vettle.toml transfer --corner C` | the working tree that became 7a19169 at typ and fast, 7a19169 at slow and ss_bcs_lowv_hot |
+| B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast,ss_bcs_lowv_hot` | 7a19169 |
+| C | `signoff sim signoff/vettle.toml cycle --corner slow` | the working tree that became 7a19169 |
+| D | `signoff sim signoff/vettle.toml power --corner typ` | the working tree that became 7a19169 |
 | E | `make crossings` (doc/crossings.rst) | cac6fc9 for the channel benches, dac50af for the core |
 | F | offset bench at slow, -40 and 85 C, 40 samples each (design notes, Layout) | 28ee9fd |
 | G | `signoff run signoff/vettle_core.toml` (design notes, Layout) | 28ee9fd |
 
-In the table, "all" means typ, slow and fast. The sign-off also runs every unrestricted row at the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner. Its transfer figures come only from the sign-off run, because the one private run there used a transfer deck that had lost 5 fF (design notes). Its phases, startup and loop figures (14 to 18, 5.38 us, 71.7 deg) come from `signoff sim signoff/vettle.toml transfer phases startup loop --corner ss_bcs_lowv_hot` on dac50af.
+In the table, "all" means typ, slow and fast. The sign-off also runs every unrestricted row at the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner. There the transfer bench read -38 -28 -18 -8 0 8 18 28 38 (run A, `codes_typical` 2 codes) and the phases bench 13 to 17 (run B). Its startup and loop figures (5.38 us, 71.7 deg) come from `signoff sim signoff/vettle.toml startup loop --corner ss_bcs_lowv_hot` on dac50af, whose bias is the present one.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 (typ), 2 (slow), 1 (fast) | all | A |
-| Coarse codes from -16 to +16 fF in 4 fF steps | | -40 -30 -19 -9 0 9 19 30 40 | typ | A |
-| | | -38 -29 -19 -9 0 9 19 28 38 | slow | A |
+| Coarse codes from -16 to +16 fF in 4 fF steps | | -40 -29 -19 -9 0 9 19 29 39 | typ | A |
+| | | -38 -28 -18 -8 0 8 18 28 38 | slow | A |
 | | | -39 -29 -19 -9 0 9 19 29 39 | fast | A |
 | Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | all | A |
 | Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 38 to 40 codes | all | A |
@@ -58,18 +58,18 @@ Rows of the project's own:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.017 typ, 0.953 slow, 0.997 fast; 0.821 at ss, bcs, 1.08 V, 85 C (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | E and the ring bench |
-| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ, slow and fast | B |
-| `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 (codes 14 to 18) at typ, slow and fast | B |
+| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.017 typ, 0.952 slow, 0.997 fast; 0.821 at ss_bcs_lowv_hot (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | the ring bench |
+| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ and fast; 13, 14, 15 at slow and ss_bcs_lowv_hot | B |
+| `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 at every corner (codes 14 to 18 at typ and fast, 13 to 17 at slow and ss_bcs_lowv_hot) | B |
 | `cycle_converts` | 1 | 1 | C |
 | `bias_live` | 1 | 1 at every crossing and ramp | E |
 | `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.0177 to 0.0196 fF | G |
 
 The fine code at +8 fF (ideal 40) lies between 36 and 41 at every crossing of the corners (run E), inside the 28 to 52 of the full-scale rows.
 
-The coarse sweep in 0.4 fF steps at typical (`make sweep-coarse`, doc/code_sweep_coarse.rst, tree ab5db3c) reads every code from -40 to 40 except the even codes -20 to -10 and 20 to 28, with a largest step error of 1 code. The ring bins bench (`make ring-bins`, benches/ring_bins.sp), which sweeps the window over two ring periods and finds each code edge to 1/16 of a stage delay, shows why: the ring's readout makes every odd code wider than the even codes (1.40 and 0.84 ns at typ, 1.16 and 0.27 ns at ss_bcs_lowv_hot, on eef01ab, whose readout is this ring's). Three attempts at it are recorded in doc/design_notes.rst, none kept, and the sweeps stand in `signoff/pending`; the fine sweep has not been run on this ring.
+The code sweeps at typical (`make sweep-coarse` and `make sweep-fine`, doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst, tree 7a19169) step the input by one LSB. The fine sweep reads every code from -39 to 39, and the coarse sweep every code from -40 to 39 except -38, -36, -34, -32, -30, 32, 34 and 38, with a largest step error of 1 code in both. Code 0 appears at three inputs in both ranges, because a window shorter than one code counts zero whichever comparator fires first. The ring bins bench (`make ring-bins`, benches/ring_bins.sp), which sweeps the window over two ring periods and finds each code edge to 1/16 of a stage delay, shows why codes are missed: the readout of the ring's slow ramps makes odd and even codes unequal, 1.31 and 0.90 ns at typ (bin spread 37 %), 1.11 and 0.37 ns at ss_bcs_lowv_hot (103 %), and equal at slow (0 %), so a one-LSB step can pass over a narrow code. Five attempts at it are recorded in doc/design_notes.rst, and the coarse sweep stands in `signoff/pending`.
 
-Block figures, from the ring bench (`signoff sim signoff/vettle.toml ring --corner C` on d3a8bcc, whose ring is the present one) and the startup bench:
+Block figures, from the ring bench (`signoff sim signoff/vettle.toml ring --corner C` on the working tree that became 7a19169) and the startup bench:
 
 | Block | Figure |
 |---|---|
