@@ -238,6 +238,9 @@ Only odd codes one LSB apart at 451 MHz
 Element order moved the comparator-edge stall
    Moving the supplies and pins of the channel benches into one include changed the order of the deck, and the cycle bench at slow then stopped at 8.7265 us with ``xtrtol=2``. On the extracted core with the gated ring, the transfer bench stopped at the first comparator decision at typ and slow. Each of these let one failing run through and not another: ``xtrtol`` at 1, 4 or 7, 50 ps input bridge delays, 500 ps output bridge delays. Neither ``rshunt=1e12``, trapezoidal integration, ``gmin=1e-10`` nor a 10 ns output delay of the Icarus bridge helped. The runs went through with the floating rhigh body nets of the extraction removed, or with the largest time step cut from 5 ns to 1 ns. The channel benches now cap the step at 1 ns, which costs about 40 % more CPU, and every run since has gone through (transfer at typ, slow and fast, cycle at slow, power at typ).
 
+The stall came back at two cold crossings
+   With the ring's buffers held ahead of the cut, the crossing run on 78c735c stopped the cycle deck at the comparator edge at ss_bcs_lowv_cold (15.27 us) and ff_wcs_lowv_cold (16.90 us), with "timestep too small, cause unrecorded". Copies of the two run folders with ``xtrtol=1`` ran through and converted (fine code 36 at both, 3.75 and 5.36 us), and so did the ff_wcs_lowv_cold deck with ``xtrtol=2`` and a 0.5 ns largest step (36, 5.36 us). The benches keep ``xtrtol=2`` and the 1 ns step, because the sign-off's corners run through with them, and the two crossings stay without a figure in doc/crossings.rst.
+
 Odd codes only at fast, from the time step
    With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
 
@@ -267,7 +270,7 @@ Fifth attempt, trigger thresholds moved up
    ============  =====  =====  =====  =====
    0.3 / 0.6     37 %   0 %    --     103 %
    0.45 / 0.45   13 %   51 %   25 %   38 %
-   0.5 / 0.4     13 %   51 %   --     25 %
+   0.5 / 0.4     13 %   51 %   0 %    25 %
    0.6 / 0.3     51 %   77 %   25 %   12 %
    0.75 / 0.15   77 %   --     --     49 %
    ============  =====  =====  =====  =====

@@ -30,7 +30,7 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 | B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast,ss_bcs_lowv_hot` | 7a19169 |
 | C | `signoff sim signoff/vettle.toml cycle --corner slow` | the working tree that became 7a19169 |
 | D | `signoff sim signoff/vettle.toml power --corner typ` | the working tree that became 7a19169 |
-| E | `make crossings` (doc/crossings.rst) | cac6fc9 for the channel benches, dac50af for the core |
+| E | `make crossings` (doc/crossings.rst) | 78c735c, whose circuits are those of 7a19169 |
 | F | offset bench at slow, -40 and 85 C, 40 samples each (design notes, Layout) | 28ee9fd |
 | G | `signoff run signoff/vettle_core.toml` (design notes, Layout) | 28ee9fd |
 
@@ -65,7 +65,7 @@ Rows of the project's own:
 | `bias_live` | 1 | 1 at every crossing and ramp | E |
 | `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.0177 to 0.0196 fF | G |
 
-The fine code at +8 fF (ideal 40) lies between 36 and 41 at every crossing of the corners (run E), inside the 28 to 52 of the full-scale rows.
+The fine code at +8 fF (ideal 40) lies between 37 and 41 at eight crossings of the corners (run E), inside the 28 to 52 of the full-scale rows. At ss_bcs_lowv_cold and ff_wcs_lowv_cold the cycle deck stopped at the comparator edge with "timestep too small", so run E has no figure there. Copies of those two decks run with `xtrtol=1` in place of 2 converted, both to fine code 36 (3.75 and 5.36 us), see the design notes.
 
 The code sweeps at typical (`make sweep-coarse` and `make sweep-fine`, doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst, tree 7a19169) step the input by one LSB. The fine sweep reads every code from -39 to 39, and the coarse sweep every code from -40 to 39 except -38, -36, -34, -32, -30, 32, 34 and 38, with a largest step error of 1 code in both. Code 0 appears at three inputs in both ranges, because a window shorter than one code counts zero whichever comparator fires first. The ring bins bench (`make ring-bins`, benches/ring_bins.sp), which sweeps the window over two ring periods and finds each code edge to 1/16 of a stage delay, shows why codes are missed: the readout of the ring's slow ramps makes odd and even codes unequal, 1.31 and 0.90 ns at typ (bin spread 37 %), 1.11 and 0.37 ns at ss_bcs_lowv_hot (103 %), and equal at slow (0 %), so a one-LSB step can pass over a narrow code. Five attempts at it are recorded in doc/design_notes.rst, and the coarse sweep stands in `signoff/pending`.
 
