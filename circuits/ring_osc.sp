@@ -74,6 +74,8 @@ XMe7 bias_on bias_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * hold = !(window & arm & rst_n), a NAND3 beside run_n
+* run_n's own function, in a gate of its own so that the buffers' 13 um of
+* hold gates does not load run_n, which sets the stage switches' timing.
 * The buffers are held as the stages are cut, each stack one gate ahead of
 * the stage switches of its own kind: the trigger's pull-up stack (hold) with
 * run_n's timing, its pull-down stack (sense) with run's. A stage node that
