@@ -13,7 +13,7 @@ Vettle ring oscillator bench
 
 .control
 set num_threads=1
-save ring_clk tap1 tap2 tap3 tap4 cmp_n cmp_p vddd_src xring.n0 xring.n1 xring.n2 xring.n3 xring.n4 i(Vddd) i(Vrr)
+save ring_clk tap1 tap2 tap3 tap4 cmp_n cmp_p vddd_src xring.hold xring.n0 xring.n1 xring.n2 xring.n3 xring.n4 i(Vddd) i(Vrr)
 tran 0.5n 2450n
 
 * Find thresholds and window edges
@@ -87,7 +87,11 @@ let hi = v(ring_clk) gt th
 let n = length(hi)
 let step = abs(hi[1,n-1]-hi[0,n-2])
 let tt = time[1,n-1]
-let t_hold = t_close+2n
+* The ring runs on for its replica's start after the window closes, so edges count as
+* late only once the buffers are held.
+let t_held = -1
+meas tran t_held when v(xring.hold)=$&th rise=1 td=$&t_open
+let t_hold = t_held+2n
 let t_end = t_close+1u
 let edges = mean(step*(tt gt t_open)*(tt lt t_hold))*(n-1)
 let late_edges = mean(step*(tt ge t_hold)*(tt lt t_end))*(n-1)

@@ -1,15 +1,17 @@
 * Vettle gated ring oscillator
 
 .subckt ring_osc vddd vssd cmp_p cmp_n arm rst trim3 trim2 trim1 trim0 ib_ring ring_clk tap1 tap2 tap3 tap4
-Xgate vddd vssd cmp_p cmp_n arm rst rst_n run runb bias_on bias_off hold sense ring_gate
+Xgate vddd vssd cmp_p cmp_n arm rst done rst_n rest rest_n run runb rep_run rep_runb bias_on bias_off hold sense ring_gate
 Xbias vddd vssd ib_ring trim3 trim2 trim1 trim0 bias_on bias_off vbp vbn ring_bias
 
 * stages, at rest n0 = 0, n1 = 1, n2 = 0, n3 = 1, n4 = 0
-XS0 n4 n0 vbp vbn run runb vddd rst vddd vssd ring_stage
-XS1 n0 n1 vbp vbn run runb rst_n vssd vddd vssd ring_stage
-XS2 n1 n2 vbp vbn run runb vddd rst vddd vssd ring_stage
-XS3 n2 n3 vbp vbn run runb rst_n vssd vddd vssd ring_stage
-XS4 n3 n4 vbp vbn run runb vddd rst vddd vssd ring_stage
+* The stages are held at rest until the window opens, and not only while rst is
+* high, because their nodes would otherwise drift on leakage while armed.
+XS0 n4 n0 vbp vbn run runb vddd rest vddd vssd ring_stage
+XS1 n0 n1 vbp vbn run runb rest_n vssd vddd vssd ring_stage
+XS2 n1 n2 vbp vbn run runb vddd rest vddd vssd ring_stage
+XS3 n2 n3 vbp vbn run runb rest_n vssd vddd vssd ring_stage
+XS4 n3 n4 vbp vbn run runb vddd rest vddd vssd ring_stage
 
 * square every stage node with the same buffer
 XB0 n0 ring_clk hold sense rst_n vssd vddd vssd ring_buffer
@@ -17,11 +19,48 @@ XB1 n1 tap1 hold sense vddd rst vddd vssd ring_buffer
 XB2 n2 tap2 hold sense rst_n vssd vddd vssd ring_buffer
 XB3 n3 tap3 hold sense vddd rst vddd vssd ring_buffer
 XB4 n4 tap4 hold sense rst_n vssd vddd vssd ring_buffer
+
+* replica of the first transition, started when both comparators have fired
+* It is S0 leaving rest with its buffer, on a node without the next stage's input
+* and the long wire, so done rises about half a stage delay before ring_clk would
+* after the same start. The ring is cut on done, so code 1 begins half a stage
+* delay into the window at every corner, where the gate delays of the open and
+* close paths cancel.
+XSr vssd rep vbp vbn rep_run rep_runb vddd rep_runb vddd vssd ring_stage
+XBr rep done vssd vddd vddd vssd vddd vssd ring_buffer
+
+* floorplan and wire loads
+*   gate  replica  S0  S4  S1  S3  S2
+*   bias           B0  B4  B1  B3  B2
+* Columns of about 6 um, each stage above its buffer, folded so that n0, n1 and n3
+* span two columns and n2 and n4 one, and no net returns along the row. run, runb,
+* hold and sense run from the gate along all six columns, and vbp and vbn from the
+* bias below. Metal2 at about 0.1 fF/um.
+XWn0 n0 vssd cparasitic c=1.5f
+XWn1 n1 vssd cparasitic c=1.5f
+XWn2 n2 vssd cparasitic c=0.9f
+XWn3 n3 vssd cparasitic c=1.5f
+XWn4 n4 vssd cparasitic c=0.9f
+XWrep rep vssd cparasitic c=0.5f
+XWdone done vssd cparasitic c=1f
+XWrun run vssd cparasitic c=4f
+XWrunb runb vssd cparasitic c=4f
+XWrrun rep_run vssd cparasitic c=0.8f
+XWrrunb rep_runb vssd cparasitic c=0.8f
+XWhold hold vssd cparasitic c=4f
+XWsense sense vssd cparasitic c=4f
+XWvbp vbp vssd cparasitic c=4f
+XWvbn vbn vssd cparasitic c=4f
+XWon bias_on vssd cparasitic c=1f
+XWoff bias_off vssd cparasitic c=1f
+XWrstn rst_n vssd cparasitic c=4f
+XWrest rest vssd cparasitic c=4f
+XWrestn rest_n vssd cparasitic c=4f
 .ends ring_osc
 
 
 * Window gate, bias enable and output hold
-.subckt ring_gate vdd vss cmp_p cmp_n arm rst rst_n run runb bias_on bias_off hold sense
+.subckt ring_gate vdd vss cmp_p cmp_n arm rst done rst_n rest rest_n run runb rep_run rep_runb bias_on bias_off hold sense
 
 * invert rst and the comparator outputs
 XMrp rst_n rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum logic, PMOS at twice the NMOS width
@@ -31,49 +70,77 @@ XMpn cmp_pb cmp_p vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMnp cmp_nb cmp_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMnn cmp_nb cmp_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* window = cmp_p xor cmp_n, as an AOI22
-XMx1 xor_p cmp_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pairs at twice the inverter width
-XMx2 xor_p cmp_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx3 window cmp_pb xor_p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx4 window cmp_nb xor_p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMx5 window cmp_p xor_a vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMx6 xor_a cmp_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMx7 window cmp_pb xor_b vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMx8 xor_b cmp_nb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* opened = cmp_p | cmp_n, two gates from either comparator
+XMo1 opened cmp_pb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives run_n and hold, about 14 um of gate
+XMo2 opened cmp_nb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMo3 opened cmp_pb open_a vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMo4 open_a cmp_nb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* run_n = !(window & arm & rst_n)
+* fired_n = !(cmp_p & cmp_n), one gate from the later comparator
+XMf1 fired_n cmp_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf2 fired_n cmp_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf3 fired_n cmp_p fired_a vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf4 fired_a cmp_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf5 arm_n arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMf6 arm_n arm vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* rest = !(opened & rst_n), the stages' rest devices
+XMs1 rest opened vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs2 rest rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs3 rest opened rest_a vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs4 rest_a rst_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs5 rest_n rest vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMs6 rest_n rest vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* done_n = !done, from the replica's buffer
+XMd1 done_n done vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives run_n, hold and bias_off, about 12 um of gate
+XMd2 done_n done vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* run_n = !(opened & done_n & arm & rst_n)
 XMg1 run_n arm vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMg2 run_n window vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMg2 run_n opened vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMg3 run_n rst_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMg4 run_n window nand_a vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; three in series
-XMg5 nand_a arm nand_b vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMg6 nand_b rst_n vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMg11 run_n done_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMg4 run_n opened nand_a vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; four in series
+XMg5 nand_a arm nand_b vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMg6 nand_b rst_n nand_c vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMg12 nand_c done_n vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * drive run and runb
-* Each line carries five stage switches of about 10 um, near 70 fF.
+* Each line carries five stage switches of about 10 um, near 70 fF with its wire.
 XMg7 run run_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; edges near 60 ps into the switch gates
 XMg8 run run_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMg9 runb run vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMg10 runb run vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* bias_off = !(arm & rst_n & !(cmp_p & cmp_n))
+* start the replica, rep_run = !(fired_n | arm_n | rst)
+* Three gates from the later comparator to the replica's pull-up switch, against
+* five from the earlier one to the ring's, so the replica's own read (its buffer,
+* done_n and hold) costs about one gate delay more than the ring's. Gate delays
+* do not scale with a stage delay across the resistor corners.
+XMq1 rep_run fired_n rep_a vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; three in series, a fifth of the run driver for one stage's switches
+XMq2 rep_a arm_n rep_b vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMq3 rep_b rst vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMq4 rep_run fired_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMq5 rep_run arm_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMq6 rep_run rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMq9 rep_runb rep_run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMq10 rep_runb rep_run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bias_off = !(arm & rst_n & done_n)
 * The bias lines settle while armed, long before the window opens, and are
-* cut once both comparators have fired, so the frozen stages leak through
-* two off devices in series.
-XMf1 fired_n cmp_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMf2 fired_n cmp_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMf3 fired_n cmp_p fired_a vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMf4 fired_a cmp_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* cut once the ring is, so the frozen stages leak through two off devices in
+* series.
 XMe1 bias_off arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe2 bias_off rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMe3 bias_off fired_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMe3 bias_off done_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe4 bias_off arm bias_a vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMe5 bias_a rst_n bias_b vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMe6 bias_b fired_n vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMe6 bias_b done_n vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMe7 bias_on bias_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* hold = !(window & arm & rst_n), a NAND3 beside run_n
+* hold = !(opened & done_n & arm & rst_n), a NAND4 beside run_n
 * run_n's own function, in a gate of its own so that the buffers' 13 um of
 * hold gates does not load run_n, which sets the stage switches' timing.
 * The buffers are held as the stages are cut, each stack one gate ahead of
@@ -83,14 +150,20 @@ XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 * stage's inner nodes share their charge onto it, and a buffer still live
 * then read rising nodes early and falling ones late, which made the odd
 * codes wide and the even codes narrow.
-XMh1 hold window vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives five hold switches and the sense inverter, about 13 um of gate
-XMh2 hold arm vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh3 hold rst_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh4 hold window hold_a vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; three in series
-XMh7 hold_a arm hold_b vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh8 hold_b rst_n vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMh5 sense hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMh6 sense hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMh1 hold_x opened vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives five hold switches and the sense inverter, about 13 um of gate
+XMh2 hold_x arm vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh3 hold_x rst_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh9 hold_x done_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh4 hold_x opened hold_a vss sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; four in series
+XMh7 hold_a arm hold_b vss sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMh8 hold_b rst_n hold_c vss sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMh10 hold_c done_n vss vss sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMh5 sense hold_x vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMh6 sense hold_x vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMh11 hold_y hold_x vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMh12 hold_y hold_x vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMh13 hold hold_y vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh14 hold hold_y vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends ring_gate
 
 
@@ -107,7 +180,7 @@ XMh6 sense hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 * unit about 4 % more current for 50 mV more drain voltage. The bank's drain
 * follows vbp, which falls about 50 mV from trim 0000 to 1111 at slow, and
 * a narrow 8 um unit moves under 1 % there.
-XMref ib_ring ib_ring vss vss sg13_lv_nmos w=1.35u l=8u ng=9 as=0.459p ad=0.459p ps=3.38u pd=3.38u ; nine units, a leg of 3.56 x ib_ring at trim 1000 and 90.6 MHz at typ, tune f_ring here
+XMref ib_ring ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; eight units, a leg of 4 x ib_ring at trim 1000 for about 90 MHz at typ with the wire loads, tune f_ring here
 XCref ib_ring vss cap_cmim w=36u l=36u ; about 2 pF, soaks up the charge that the bank throws back when the legs switch
 XMb fb ib_ring vss vss sg13_lv_nmos w=3.6u l=8u ng=24 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMt0 fb trim0 fb0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; scaled with the units, under 5 mV at slow where the switches have little overdrive
@@ -152,6 +225,22 @@ XNni ns vdd nr vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3
 XNns nr vdd vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMpd vbn bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCn vbn vss cap_cmim w=12u l=12u
+
+* wire loads
+* The banks lie side by side under the gate, each about 25 um of 8 um fingers,
+* with ib_ring's gate line along both.
+XWib ib_ring vss cparasitic c=5f
+XWfb fb vss cparasitic c=2.5f
+XWfd fd vss cparasitic c=2.5f
+XWfb0 fb0 vss cparasitic c=0.3f
+XWfb1 fb1 vss cparasitic c=0.3f
+XWfb2 fb2 vss cparasitic c=0.3f
+XWfb3 fb3 vss cparasitic c=0.3f
+XWfd0 fd0 vss cparasitic c=0.3f
+XWfd1 fd1 vss cparasitic c=0.3f
+XWfd2 fd2 vss cparasitic c=0.3f
+XWfd3 fd3 vss cparasitic c=0.3f
+XWvpm vpm vss cparasitic c=2.5f
 .ends ring_bias
 
 
