@@ -13,6 +13,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LOGIC_NETLIST = ROOT / "build/power/vettle_logic.sp"
 LOGIC_IMAGE = ROOT / "build/rtl/vettle_logic"
+TOP = ROOT / "circuits/vettle.sp"
+PINS = ROOT / "benches/channel_pins.sp"
+INPUT_RAIL = "vinputs"
 
 RESET_RELEASE = 3e-6
 FIRST_STROBE = 4.037e-6
@@ -113,14 +116,97 @@ def logic_ports():
     return ports, [port for port in ports if port in inputs], [port for port in ports if port not in inputs]
 
 
-def output_loads():
-    """The interface cell that loads each logic output in the top level."""
-    loads = {}
-    for line in (ROOT / "circuits/vettle.sp").read_text().splitlines():
+def statement(text, *start):
+    """Words of the first SPICE statement, continuations joined, that begins with the given words."""
+    statements = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and statements:
+            statements[-1] += stripped[1:].split()
+        else:
+            statements.append(stripped.split())
+    wanted = [word.lower() for word in start]
+    for words in statements:
+        if [word.lower() for word in words[:len(wanted)]] == wanted:
+            return words
+    raise ValueError("no statement begins with " + " ".join(start))
+
+
+def top_nodes(top_text, pins_text):
+    """The testbench node on each port of the vettle subcircuit."""
+    ports = statement(top_text, ".subckt", "vettle")[2:]
+    instance = statement(pins_text, "xchannel")
+    connections = instance[1:-1]
+    if instance[-1].lower() != "vettle" or len(connections) != len(ports):
+        raise ValueError(f"xchannel connects {len(connections)} nodes to {len(ports)} ports of vettle")
+    return dict(zip(ports, connections))
+
+
+def interface_cells(top_text):
+    """Cells of the top level that drive the logic's inputs, and those that its outputs drive.
+
+    A driver is (instance, input node, cell) by logic input, a load is the cell by logic output."""
+    drivers, loads = {}, {}
+    for line in top_text.splitlines():
         words = line.split()
-        if len(words) == 6 and words[0].startswith("x") and words[2].startswith("l_"):
+        if len(words) != 6 or not words[0].startswith("x"):
+            continue
+        if words[1].startswith("l_"):
+            port = words[1][2:]
+            if port in drivers:
+                raise ValueError(f"two cells drive the logic input {port}")
+            drivers[port] = (words[0], words[2], words[5])
+        elif words[2].startswith("l_"):
             loads[words[2][2:]] = words[5]
-    return loads
+    return drivers, loads
+
+
+def split_rail(top_text, instances, rail):
+    """The top level with the named cells moved from vddd to a rail of their own."""
+    lines, moved = [], set()
+    for line in top_text.splitlines():
+        words = line.split()
+        if words and words[0] in instances:
+            if len(words) != 6 or words[3] != "vddd" or words[0] in moved:
+                raise ValueError(f"not a kit cell on vddd: {line.strip()}")
+            moved.add(words[0])
+            words[3] = rail
+            line = " ".join(words)
+        lines.append(line)
+    missing = sorted(set(instances) - moved)
+    if missing:
+        raise ValueError("not in the top level: " + ", ".join(missing))
+    return "\n".join(lines) + "\n"
+
+
+def recorded_vector(node, nodes):
+    """The channel half's vector of a node inside the vettle subcircuit."""
+    return f"v({nodes[node]})" if node in nodes else f"v(xchannel.{node})"
+
+
+def account(channel, logic):
+    """Figures in uW from both halves' measures in W."""
+    result = {
+        "analog_uw": channel["analog_w"] * 1e6,
+        "logic_uw": logic["logic_w"] * 1e6,
+        "input_cells_uw": logic["inputs_w"] * 1e6,
+        "input_cells_unloaded_uw": channel["inputs_w"] * 1e6,
+    }
+    result["average_uw"] = result["analog_uw"] + result["logic_uw"]
+    result["input_pins_uw"] = result["input_cells_uw"] - result["input_cells_unloaded_uw"]
+    return result
+
+
+def account_faults(result):
+    """What is wrong with an account: the input cells' share must lie inside logic_uw and grow with the pins."""
+    faults = []
+    if not 0 < result["input_cells_uw"] < result["logic_uw"]:
+        faults.append("the input cells' share does not lie inside the logic supply's power")
+    if result["input_pins_uw"] <= 0:
+        faults.append("the cells that drive the logic's inputs drew no more with its pins than without")
+    return faults
 
 
 def inlined(path):
@@ -156,14 +242,16 @@ meas tran code find codev at={read}
 """
 
 
-def channel_deck(inputs):
-    """First half: every analog block as transistors, the logic in Icarus."""
-    recorded = " ".join(f"v(xchannel.l_{port})" for port in inputs)
+def channel_deck(top_text, drivers, recorded):
+    """First half: every analog block as transistors, the logic in Icarus.
+
+    The cells that drive the logic's inputs sit on a rail of their own, because the logic half counts them."""
+    instances = [instance for instance, _, _ in drivers.values()]
     return f"""Vettle power, channel half
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {STDCELLS}
-{inlined(ROOT / 'circuits/vettle.sp')}
+{split_rail(top_text, instances, INPUT_RAIL).replace("$ROOT", str(ROOT))}
 {inlined(ROOT / 'benches/logic_cosim.sp')}
 .param first_strobe={FIRST_STROBE} period={PERIOD} reset_release={RESET_RELEASE} fine=0
 
@@ -171,43 +259,51 @@ def channel_deck(inputs):
 cpos inp vssa 274f
 cneg inn vssa 266f
 
-{inlined(ROOT / 'benches/channel_pins.sp')}
+{inlined(PINS)}
+* Rail of the logic's input cells
+* It ramps with vddd. Its meter is printed for reference and left out of the sum.
+.global {INPUT_RAIL}
+vsupply_i supply_i 0 pwl(0 0 1u {{vdd}})
+vmeter_i supply_i {INPUT_RAIL} 0
+
 .control
 set num_threads=1
 set xtrtol=2
-save i(vmeter_a) i(vmeter_d) v(supply_a) v(supply_d) v(vddd) {recorded}
+save i(vmeter_a) i(vmeter_d) i(vmeter_i) v(supply_a) v(supply_d) v(supply_i) v(vddd) {' '.join(recorded)}
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
 * Largest step 1 ns, as in the transfer bench (timestep too small at 5 ns)
 tran 5n {END} 0 1n
 let supply_power = v(supply_a)*i(vmeter_a) + v(supply_d)*i(vmeter_d)
+let inputs_power = v(supply_i)*i(vmeter_i)
 meas tran analog_w avg supply_power from={FIRST_STROBE} to={FIRST_STROBE + PERIOD}
+meas tran inputs_w avg inputs_power from={FIRST_STROBE} to={FIRST_STROBE + PERIOD}
 {CODE_DECODE.format(supply='v(vddd)', p='', read=FIRST_STROBE + PERIOD - 0.05e-6)}
 set wr_singlescale
 set wr_vecnames
-wrdata logic_inputs.txt {recorded}
-print analog_w code
+wrdata logic_inputs.txt {' '.join(recorded)}
+print analog_w inputs_w code
 .endc
 .end
 """
 
 
-def logic_deck(ports, inputs, outputs, waveforms):
-    """Second half: the synthesised logic alone, on the first half's recorded inputs.
+def logic_deck(ports, inputs, outputs, drivers, loads, waveforms):
+    """Second half: the synthesised logic alone, its inputs driven by their own cells on its supply.
 
-    Its time starts at LOGIC_START of the first half."""
+    The input cells follow the first half's recorded waveforms. Time starts at LOGIC_START of the first half."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    loads = output_loads()
-    sources, meters = [], []
+    cells = []
     for port in inputs:
+        instance, _, cell = drivers[port]
         times, values = waveforms[port]
         points = [f"{time:.9g} {value:.5g}" for time, value in zip(times, values)]
         lines = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
-        sources.append(f"vin_{port} in_{port} 0 pwl(" + "\n+ ".join(lines) + ")")
-        meters.append(f"v(in_{port})*i(vin_{port})")
+        cells.append(f"vdrive_{port} drive_{port} 0 pwl(" + "\n+ ".join(lines) + ")")
+        cells.append(f"{instance} in_{port} drive_{port} {INPUT_RAIL} 0 {cell}")
     for port in outputs:
         if port not in loads:
             raise ValueError(f"no interface cell loads the logic output {port} in the top level")
-        sources.append(f"xload_{port} load_{port} {port} vload 0 {loads[port]}")
+        cells.append(f"xload_{port} load_{port} {port} vload 0 {loads[port]}")
     connections = " ".join(f"in_{port}" if port in inputs else port for port in ports)
     return f"""Vettle power, logic half
 .include {os.environ['SIGNOFF_HEADER']}
@@ -219,27 +315,44 @@ def logic_deck(ports, inputs, outputs, waveforms):
 .options klu
 
 * Logic supply behind its meter
+* The input cells take their share through a second meter after the series resistor.
 vsupply_l supply_l 0 {vdd}
 vmeter_l supply_l meter_l 0
 rsupply_l meter_l vlogic 1
+vmeter_i vlogic {INPUT_RAIL} 0
 vsupply_load vload 0 {vdd}
 
-* Recorded inputs, and the interface cells that load the outputs on a rail of their own
-{chr(10).join(sources)}
+* Input cells on the logic supply, output loads on an unmetered rail
+{chr(10).join(cells)}
 xlogic {connections} vlogic 0 vettle_logic
 
 .control
 set num_threads=1
-save i(vmeter_l) v(supply_l) v(vlogic) {' '.join(f'v(in_{port}) i(vin_{port})' for port in inputs)}
+save i(vmeter_l) i(vmeter_i) v(supply_l) v(vlogic)
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
 tran 5n {END - LOGIC_START}
-let logic_power = v(supply_l)*i(vmeter_l) - {' - '.join(meters)}
+let logic_power = v(supply_l)*i(vmeter_l)
+let inputs_power = v(supply_l)*i(vmeter_i)
 meas tran logic_w avg logic_power from={FIRST_STROBE - LOGIC_START} to={FIRST_STROBE + PERIOD - LOGIC_START}
+meas tran inputs_w avg inputs_power from={FIRST_STROBE - LOGIC_START} to={FIRST_STROBE + PERIOD - LOGIC_START}
 {CODE_DECODE.format(supply='v(vlogic)', p='', read=FIRST_STROBE + PERIOD - 0.05e-6 - LOGIC_START)}
-print logic_w code
+print logic_w inputs_w code
 .endc
 .end
 """
+
+
+ACCOUNT = """\
+power: The channel half meters vdda and vddd. They feed the bias, core, start driver, ring and
+power: decoupling, and the cells that the logic's outputs drive, output pins included. The logic
+power: runs in Icarus there and draws nothing. The cells that drive the logic's inputs run there
+power: on a rail of their own, which is printed as input_cells_unloaded_uw and left out of the sum.
+power: The logic half meters one supply that feeds the synthesised kit cells and the cells that
+power: drive their inputs, so it counts the charge of every logic input pin (input_cells_uw is
+power: that share of logic_uw). Ideal sources replay the recorded inputs of those cells, which
+power: the core and ring drive in the channel half or an off-chip source drives at the pins. The
+power: cells that the logic's outputs drive load it from an unmetered rail, so their gate charge
+power: is counted here and their own current in the channel half."""
 
 
 def main():
@@ -249,31 +362,40 @@ def main():
             raise FileNotFoundError(f"{needed} is missing; run make all first")
     spice_init(folder)
     ports, inputs, outputs = logic_ports()
+    top_text = TOP.read_text()
+    drivers, loads = interface_cells(top_text)
+    if sorted(drivers) != sorted(inputs):
+        raise ValueError(f"the logic's inputs {sorted(inputs)} and their cells {sorted(drivers)} differ")
+    nodes = top_nodes(top_text, PINS.read_text())
+    recorded = {port: recorded_vector(drivers[port][1], nodes) for port in inputs}
 
-    channel = figures(run(channel_deck(inputs), "channel"), ["analog_w", "code"])
+    channel = figures(run(channel_deck(top_text, drivers, recorded.values()), "channel"),
+                      ["analog_w", "inputs_w", "code"])
     columns = read_columns(folder / "logic_inputs.txt")
     waveforms = {}
-    for port in inputs:
-        name = next((key for key in columns if key.lower() == f"v(xchannel.l_{port})"), None)
+    for port, vector in recorded.items():
+        name = next((key for key in columns if key.lower() == vector.lower()), None)
         if name is None:
-            raise ValueError(f"the channel half recorded no waveform for {port}")
+            raise ValueError(f"the channel half recorded no waveform {vector} for {port}")
         waveforms[port] = compress(*from_start(columns["time"], columns[name], LOGIC_START), 0.002)
-    print(f"power: recorded {len(inputs)} logic inputs, "
+    print(f"power: recorded the inputs of {len(inputs)} input cells, "
           f"{sum(len(times) for times, _ in waveforms.values())} PWL points in all", flush=True)
 
-    logic = figures(run(logic_deck(ports, inputs, outputs, waveforms), "logic"), ["logic_w", "code"])
+    logic = figures(run(logic_deck(ports, inputs, outputs, drivers, loads, waveforms), "logic"),
+                    ["logic_w", "inputs_w", "code"])
 
-    print("power: the channel half counts vdda and vddd, that is the bias, core, start driver, ring,")
-    print("power: interface cells and decoupling, with the logic in Icarus drawing nothing; the logic")
-    print("power: half counts the synthesised kit cells on their own supply and the gate charge of")
-    print("power: their inputs, while the cells that load their outputs sit on an unmetered rail")
-    analog_uw = channel["analog_w"] * 1e6
-    logic_uw = logic["logic_w"] * 1e6
-    print(f"analog_uw = {analog_uw:.3f}")
-    print(f"logic_uw = {logic_uw:.3f}")
-    print(f"average_uw = {analog_uw + logic_uw:.3f}")
+    print(ACCOUNT)
+    result = account(channel, logic)
+    for name in ("analog_uw", "logic_uw", "average_uw", "input_cells_uw", "input_cells_unloaded_uw",
+                 "input_pins_uw"):
+        print(f"{name} = {result[name]:.3f}")
     print(f"code_channel = {channel['code']:.0f}")
     print(f"code_logic = {logic['code']:.0f}")
+    faults = account_faults(result)
+    for fault in faults:
+        print(f"power: {fault}", file=sys.stderr)
+    if faults:
+        return 1
     if channel["code"] != logic["code"]:
         print("power: the two halves disagree on the code", file=sys.stderr)
         return 1
