@@ -15,18 +15,10 @@ cneg inn vssa 266f
 
 .control
 set num_threads=1
-
-* Keep trtol at 2 for the bridges
-* ngspice cuts trtol to 1 once XSPICE devices are present, and the tighter error
-* control stalled some runs at a comparator edge (timestep too small).
-set xtrtol=2
+.include $ROOT/benches/channel_transient.sp
 save v(xchannel.cmp_p) v(xchannel.cmp_n) v(inp) v(inn) v(strobe) v(valid) v(overflow) v(vddd)
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-* Cap the step at 1 ns
-* With steps up to 5 ns, runs on the extracted core stopped with "timestep too small" at
-* comparator decisions, and at fast the held ring phase came out wrong, because the
-* ring's stage steps there are 0.6 to 0.9 ns.
-tran 5n 20u 0 1n
+tran 5n 20u 0 $channel_step
 
 * Find the measured conversion
 let half = v(vddd)/2

@@ -22,13 +22,9 @@ xpos_4 inp vssa sensor_step time_switch={first_strobe + 5*period} closing=1 step
 
 .control
 set num_threads=1
-
-* Keep trtol at 2 for the bridges, as in the transfer bench
-set xtrtol=2
+.include $ROOT/benches/channel_transient.sp
 save v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) v(overflow) v(vddd)
-
-* Cap the step at 1 ns, as in the transfer bench
-tran 5n 52u 0 1n
+tran 5n 52u 0 $channel_step
 
 * Decode the pins
 let half = v(vddd)/2

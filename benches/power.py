@@ -174,11 +174,10 @@ cneg inn vssa 266f
 {inlined(ROOT / 'benches/channel_pins.sp')}
 .control
 set num_threads=1
-set xtrtol=2
+{inlined(ROOT / 'benches/channel_transient.sp')}
 save i(vmeter_a) i(vmeter_d) v(supply_a) v(supply_d) v(vddd) {recorded}
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-* Largest step 1 ns, as in the transfer bench (timestep too small at 5 ns)
-tran 5n {END} 0 1n
+tran 5n {END} 0 $channel_step
 let supply_power = v(supply_a)*i(vmeter_a) + v(supply_d)*i(vmeter_d)
 meas tran analog_w avg supply_power from={FIRST_STROBE} to={FIRST_STROBE + PERIOD}
 {CODE_DECODE.format(supply='v(vddd)', p='', read=FIRST_STROBE + PERIOD - 0.05e-6)}
