@@ -268,11 +268,10 @@ vmeter_i supply_i {INPUT_RAIL} 0
 
 .control
 set num_threads=1
-set xtrtol=2
+{inlined(ROOT / 'benches/channel_transient.sp')}
 save i(vmeter_a) i(vmeter_d) i(vmeter_i) v(supply_a) v(supply_d) v(supply_i) v(vddd) {' '.join(recorded)}
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
-* Largest step 1 ns, as in the transfer bench (timestep too small at 5 ns)
-tran 5n {END} 0 1n
+tran 5n {END} 0 $channel_step
 let supply_power = v(supply_a)*i(vmeter_a) + v(supply_d)*i(vmeter_d)
 let inputs_power = v(supply_i)*i(vmeter_i)
 meas tran analog_w avg supply_power from={FIRST_STROBE} to={FIRST_STROBE + PERIOD}
