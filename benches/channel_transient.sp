@@ -1,10 +1,10 @@
 * Channel bench transient settings
 
 * Hold trtol at 1 for the bridges
-* ngspice already picks 1 once XSPICE devices are present, and it is set here so that every
-* channel deck states it. With 2, the cycle bench stopped at the comparator edge with
-* "timestep too small, cause unrecorded" at ss and ff MOS, 1.08 V, -40 C, and with 1 it
-* converted there.
+* ngspice picks 1 by itself once XSPICE devices are present, and the line keeps that visible.
+* With 2 the cycle bench stopped at the comparator edge (timestep too small) at ss and ff MOS,
+* 1.08 V, -40 C. With 1 it converted at all ten crossings and at typ and fast, and the
+* transfer, phases and power benches read the same codes as with 2.
 set xtrtol=1
 
 * Cap the step at 1 ns
