@@ -1,16 +1,7 @@
 Vettle ring readout, code against set windows
 
-* The window gate, the ring and the logic's decode together: the RTL runs in
-* Icarus through d_cosim and sequences every conversion from clk and strobe
-* (arm, rst and trim 4'b1000 reach the ring through kit cells), the bench drives
-* cmp_n and cmp_p through 1 kOhm and kit cells, and the code is read at the
-* logic's bridge. A first short run measures the LSB (a tenth of the ring
-* period), then one run converts windows from -4 to +20 LSB in quarter-LSB steps.
-* It prints, in LSB: code1_begin_lsb and code_m1_begin_lsb, where codes 1 and -1
-* begin (ideal 0.5), code0_width_lsb (ideal 1), code_min_lsb and code_max_lsb,
-* the narrowest and widest of the codes wholly inside the positive sweep; and
-* missing_codes, reversals (a longer window reading a smaller magnitude) and
-* sign_errors. Every window is echoed with its code.
+* The RTL sequences every conversion from clk and strobe and its code is read at
+* the logic's bridge, while the testbench drives cmp_n and cmp_p through kit cells.
 
 * Conversion timing
 * One conversion in each slot of 28 cycles of the channel's 8 MHz clk. The strobe
@@ -44,9 +35,9 @@ Vettle ring readout, code against set windows
 * w0 + k*dw after that in slot k, so the window steps by dw from one conversion
 * to the next, with cmp_p first while it is negative. The first run measures
 * the LSB, and the control section then sets w0 to -nneg/4 LSB and dw to a
-* quarter LSB. nneg reaches 4 LSB on the negative side, beyond the 2 LSB first
-* planned, because the design review (finding 26) put the start of code 1 near
-* 3 LSB at slow and ss_bcs_lowv_hot.
+* quarter LSB. nneg reaches 4 LSB on the negative side, because code 1 began
+* near 3 LSB at slow and ss_bcs_lowv_hot before the ring's close was timed on
+* its replica.
 .param w0 = 0
 .param dw = 0
 .param nneg = 16

@@ -202,6 +202,24 @@ Third attempt, a 0.4 um NMOS replica switch
 The third attempt was not kept
    In the channel (transfer bench, extracted core, 753e340) it read -37 to 37 at slow, one code outside ``codes_typical`` (error 3), and -41 to 41 at ``ss_bcs_lowv_hot``, because it slowed the ring 3 % at slow and sped it up 4 % at the hot crossing. With R_r shortened from 370 to 355 um and the buffers held ahead of the cut ("Odd codes wide, even codes narrow", third attempt; c16f60c), the transfer bench met ``codes_typical`` at slow (-38 to 38) and at the hot crossing (-41 to 41), but the phases bench read 14, 15, 17, 17 and 19 at typ and at the hot crossing and 15, 15, 17, 17 and 19 at fast (13 to 17 at slow), so ``ring_phases`` missed at three corners and ``odd_even`` at fast. The ring and R_r of f1a9dfc stay, and ``ring_law`` stays pending at the hot crossing with its best figure, 0.956 on the third attempt.
 
+Code 1 began two LSB into the window
+   The first ``ring_clk`` edge, which starts code 1, came 2.15 ns after the window opened at typ, where a stage takes 1.10 ns, and 4.70 against 1.66 ns at slow, so every nonzero code was one or two codes short and code 0 spanned four to six LSB. The window opened through five gates, the first stage's start from rest and its buffer, and closed through two gates, and the logic subtracted a fixed 4. Gate delays do not follow a stage delay across the resistor corners, so no fixed subtraction could serve every corner. The ring is now cut by a replica of its first transition: a copy of S0 and its buffer, started from rest when both comparators have fired, whose buffer output cuts the ring. The open and close paths then hold the same kinds of gate, and the latency is a fraction of a stage delay at every corner. Each attempt below was measured with a scratch deck of the ring fixture that steps the window in eighth-LSB steps and decodes as the logic does (not kept), at typ, slow, fast and the hot crossing.
+
+First attempt, a replica on a lighter node
+   One replica stage without the next stage's input and the long wire: code 1 began at 0.28 LSB at typ, 0.41 at slow and 0.18 at fast.
+
+Second attempt, the replica at twice the current
+   Two replica stages on one node: code 1 began at 0.56 LSB at typ, but at slow every other conversion read 0, because the replica's node crept up on leakage while armed (0.23 to 0.57 V within 1 us) and fired before the window opened.
+
+Third attempt, nodes held at rest until the window opens
+   The rest devices of the stages now follow ``rest`` (``rst`` or a window not yet open), and the replica's follow its own start, so neither creeps while armed. The ring's ``n0`` had crept as well, which had made its first edge 0.3 ns early at typ. With two replica stages code 1 began at 0.81 LSB at typ and 0.94 at slow, and with one at 0.56, 0.56, 0.44 and 0.19 (typ, slow, fast, hot crossing).
+
+Fourth attempt, the replica started through three gates
+   ``rep_run`` comes from a NOR3 of ``fired_n``, ``arm_n`` and ``rst`` rather than through a NAND3 and two inverters, so the replica's own read (its buffer, ``done_n`` and ``hold``) costs about one gate more than the ring's read. Code 1 began at 0.56, 0.69, 0.44 and 0.31 LSB. With the sixth attempt at the code widths (``hold`` two inverters later) it begins at 0.56, 0.69, 0.44 and 0.44 LSB. The ring codes bench gives the figures of record (README).
+
+Wire loads slowed the ring
+   Estimated wire on every internal net of the ring (``ring_osc``'s floorplan comment: 0.9 to 1.5 fF on the stage nodes, 4 fF on ``run``, ``runb``, ``hold``, ``sense``, ``vbp`` and ``vbn``, 2.5 fF on the bank nodes) took f_ring at typ from 90.6 to 80.5 MHz and the tap step spread from 13.8 to 17.3 %. The reference went from nine units to eight, a leg of 4 x ``ib_ring``, for 90.5 MHz. The larger leg current lowered the law at the hot crossing from 0.821 to 0.770 (ring bench on 8e78cdd), because the head bank's headroom is what limits it there ("Law fell short at ss, 1.08 V and 85 C").
+
 Flags of an earlier run were lost
    The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
 
@@ -276,6 +294,9 @@ Fifth attempt, trigger thresholds moved up
    ============  =====  =====  =====  =====
 
    Every corner wants its own ratio, from 0.3 / 0.6 at slow to 0.6 / 0.3 at the hot crossing, so a fixed threshold cannot read the slow ramps evenly at all of them. A likely reason, not tested on its own, is that the ring is fast against the trigger at the hot crossing (136 MHz on ss devices), so the weak PMOS stack's delay counts most there, while at slow (60 MHz) the threshold level does. 0.5 / 0.4 has the smallest worst spread, but at slow its odd codes are 0.75 LSB wide and its even codes 1.25 LSB, and the phases bench there read 14, 14, 16, 16 and 17 (``odd_even`` and ``ring_phases`` missed). The trigger of the fourth attempt stays. Runs: ``make ring-bins`` on 7a19169 and on copies of it with each ratio, and the phases bench at all four corners on the copy with 0.5 / 0.4.
+
+Sixth attempt, pull-up stacks held after the pull-down stacks
+   The trigger's pull-up stacks (``hold``) were cut one gate before its pull-down stacks (``sense``), so a falling stage node had to be read one gate delay earlier than a rising one, and that gate delay is a large share of a stage delay at the hot crossing. ``hold`` now follows ``sense`` by one gate (two inverters after the NAND4 that ``sense`` inverts). With the ring of the latency work below and its wire loads, a scratch deck of the ring fixture with windows in eighth-LSB steps, decoded as the logic does (not kept), gave odd and even codes of 1.12 and 1.00 LSB at typ, 0.87 and 1.12 at slow, 1.38 and 0.75 at fast and 1.25 and 0.75 at the hot crossing, against 1.25 and 0.79 at typ and 1.5 and 0.5 at the hot crossing before. The ring codes bench gives the figures of record (README).
 
 Transfer deck lost 5 fF in the split
    Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of the plan and the specification later added two cases on the benches. After the first channel converted, its netlists, waveforms and benches were read again with six conversions at crossings of the corners, which gave findings 16 to 24; finding 25 came from reading the sign-off's description of LVS against the planted layout fault. Each finding below is kept with its failing case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the finding stays open in the pending list of the sign-off (``signoff/pending``).
+The plan was reviewed before any circuit work, and a second reading of the plan and the specification later added two cases on the benches. After the first channel converted, its netlists, waveforms and benches were read again with six conversions at crossings of the corners, which gave findings 16 to 24; finding 25 came from reading the sign-off's description of LVS against the planted layout fault. Each finding below is kept with its failing case, its severity, the fix taken and the test or run that covers it. The landed channel, with its drawn core and a gated ring of about 90 MHz, was then rebuilt and read once more, with conversions at crossings that the project's own runs do not hold, which gave findings 26 to 33. The project's own finding on the bias kicker, numbered 26 before that reading, is now 34. Where the covering part is not built yet, the finding stays open in the pending list of the sign-off (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,46 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - The planted fault names the core row, which simulates the extracted core. The sign-off's LVS fails it too, because the segment left on the tap counts as a seventh merged resistor.
      - Planted layout fault (``bridge_tap_three``), caught by ``core_offset`` at every corner.
    * - 26
+     - Every nonzero code was one or two codes short and code 0 was four to six LSB wide (-38 -28 -18 -8 0 8 18 28 38 at slow), because the window opened through five gates, the first stage's start from rest and its buffer, closed through two gates, and the logic subtracted a fixed 4. Gate delays do not follow a stage delay across the resistor corners.
+     - Serious
+     - The ring is cut by a replica of its first transition (a copy of S0 and its buffer started from rest when both comparators have fired), the stages are held at rest until the window opens, and the buffers' pull-up stacks are held after their pull-down stacks. Code 1 begins within a fraction of a stage delay of half an LSB at every corner, with the logic's subtraction of 4 unchanged.
+     - Ring codes bench (rows ``code1_begin`` and ``code0_width`` at every corner); transfer codes at every corner in the README.
+   * - 27
+     - The phase rows and the 1-LSB code sweeps judged where an input landed, not the readout: odd and even codes of 1.31 and 0.90 ns at typ passed the phases bench on one tree and failed it on another, and the coarse sweep passed over codes about 0.8 LSB wide.
+     - Serious
+     - A bench steps the window through the ring, its gate and the logic's decode in quarter-LSB steps over two ring periods and prints where code 1 begins, the width of code 0 and the narrowest and widest code. A code is called missing only where its measured width is zero. The ``odd_even`` and ``ring_phases`` rows stay.
+     - Ring codes bench (rows ``code_narrowest`` and ``code_widest`` at every corner); the 1-LSB sweeps stay as records of where their inputs landed.
+   * - 28
+     - No internal net of the ring carried wire. 1 fF on n0 to n3 and 3 fF on n4 took f_ring at typ from 90.6 to 79.5 MHz and the tap step spread from 13.5 to 32.3 %, about 5 codes of full scale per fF a node.
+     - Serious
+     - A folded floorplan of the ring (S0 S4 S1 S3 S2, no net returning along the row) is written beside its estimated loads on every internal net: stage nodes, ``run``, ``runb``, ``hold``, ``sense``, ``rest``, ``vbp``, ``vbn`` and the bank nodes. The reference went from nine units to eight for about 90 MHz at typ.
+     - Every channel row, ``ring_law`` and the ring codes rows. The ring is drawn after the specification is built.
+   * - 29
+     - The power bench counted no charge of the logic's input pins (in the channel half the interface cells drove bridges without load, and in the logic half ideal sources drove the pins), and its account said it did.
+     - Minor
+     - The logic half drives the kit-cell logic's inputs through the same interface cells on its metered supply, with those cells moved off vddd in the channel half, and the printed account says what each half counts.
+     - Power bench (``power``; it prints ``input_pins_uw``).
+   * - 30
+     - A runt on ``ring_clk`` counted by one counter only flips the parity from which the decode takes n0's level, so the taps are read against the wrong level (1 to 9 codes off).
+     - Serious
+     - The logic bench injects single and double runts as the window closes, and the decode takes n0's level where it cannot disagree with the taps.
+     - Logic bench (``logic_bench``), not built yet (``signoff/pending``).
+   * - 31
+     - The flow's clock plan was that of the 451 MHz ring: a 1.0 ns constraint on the first counter stage, no generated clocks on the ripple stages and no asynchronous groups.
+     - Minor
+     - ``ring_clk`` is constrained at the fastest ring period over the crossings with a margin, with generated clocks on the ripple stages and clk, strobe, cmp_p and ring_clk as asynchronous groups.
+     - Flow rows (``flow_setup``, ``flow_hold``), not built yet (``signoff/pending``).
+   * - 32
+     - The cycle deck stopped with "timestep too small" at the comparator edge at ss MOS, bcs rhigh, 1.08 V, -40 C and at ff MOS, wcs rhigh, 1.08 V, -40 C, so the crossings had no figure there.
+     - Minor
+     - CHANNEL_SETTING
+     - Crossing runs (doc/crossings.rst), with a figure at every crossing.
+   * - 33
+     - The code-sweep entry stood under the parts not built yet, though the sweeps were built and what stayed open was their reading.
+     - Minor
+     - The entry is restated on the measured code widths under the measured rows of ``signoff/pending``.
+     - The pending list that CI prints.
+   * - 34
      - A weak-inversion beta multiplier creeps out of its zero-current state on leakage during a supply ramp, so a bias with its kicker left out still passed both start-up rows.
      - Serious
      - The startup bench also starts the bias with the multiplier held in its zero-current state (vgn low, vgp high) on a settled supply, and reports the slower of the two starts.

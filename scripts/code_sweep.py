@@ -46,10 +46,9 @@ def chunk_deck(range_name, inputs):
         "",
         ".control",
         "set num_threads=1",
-        "set xtrtol=2",
+        ".include $ROOT/benches/channel_transient.sp",
         "save v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0) v(overflow) v(vddd)",
-        "* Largest step 1 ns, as in the transfer bench (timestep too small at 5 ns)",
-        f"tran 5n {end:.3f}u 0 1n",
+        f"tran 5n {end:.3f}u 0 $channel_step",
         "let half = v(vddd)/2",
         "let codev = (v(code_0) gt half) + 2*(v(code_1) gt half) + 4*(v(code_2) gt half) + 8*(v(code_3) gt half)",
         "let codev = codev + 16*(v(code_4) gt half) + 32*(v(code_5) gt half) + 64*(v(code_6) gt half)"
@@ -152,6 +151,9 @@ def report(range_name, command, points, commit):
 The whole channel at typical (schematic blocks, with the core as the configuration names it)
 converted {len(points)} inputs from {-full_scale:+.1f} to {full_scale:+.1f} fF in {step} fF steps, one LSB
 apart ({codes_per_ff} codes a fF), on the tree ``{commit}``. Run: ``{command}``.
+Steps of one LSB show where each input lands, not how wide each code is, so a code narrower
+than a step can be passed over. The ring codes bench measures the widths, and a code is
+missing only where its width is zero.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +162,7 @@ apart ({codes_per_ff} codes a fF), on the tree ``{commit}``. Run: ``{command}``.
      - Value
    * - Codes that appear
      - {result['present'][0]} to {result['present'][-1]}, {len(result['present'])} distinct
-   * - Codes missing between the ends
+   * - Codes between the ends that no input read
      - {missing}
    * - Largest step error
      - {result['step_error_max']:.2f} codes

@@ -2,7 +2,7 @@
 
 Vettle is a capacitance-to-digital readout channel for a differential capacitive MEMS accelerometer on IHP SG13G2. It turns the difference between the sensor's two sense capacitors (270 fF common mode, 200 aF per 0.1 g) into a signed 8-bit code at 125 kS/s, in a coarse range of 0.2 g per code over +-8 g or a fine range of 0.1 g per code over +-4 g. It runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is designed at transistor level on the kit's sg13_lv devices, rhigh resistors and MIM capacitors.
 
-A start edge charges both sense nodes through matched rhigh bridges. Two continuous-time comparators fire where each node crosses vref (vdda/2 from an outside divider), so the common-mode capacitance and the supply cancel. The window between the two crossings gates a current-starved ring oscillator of about 90 MHz that freezes where it stands when the window closes. The logic counts both edges of its first stage as five codes each and adds the stages that followed the last edge, read from four taps, so a ring period gives ten codes. The order of the crossings gives the sign. The technique follows Lai et al., "A 0.0354 mm2 82 uW 125 KS/s 3-Axis Readout Circuit for Capacitive MEMS Accelerometer", IEEE A-SSCC 2013, Section III.
+A start edge charges both sense nodes through matched rhigh bridges. Two continuous-time comparators fire where each node crosses vref (vdda/2 from an outside divider), so the common-mode capacitance and the supply cancel. The window between the two crossings gates a current-starved ring oscillator of about 90 MHz that freezes where it stands when the window closes. The ring starts on the first comparator and is cut when a replica of its own first stage, started from rest by the second comparator, has switched, so the gate delays of the two edges cancel and code 1 begins about half a stage delay into the window at every corner. The logic counts both edges of its first stage as five codes each and adds the stages that followed the last edge, read from four taps, so a ring period gives ten codes. The order of the crossings gives the sign. The technique follows Lai et al., "A 0.0354 mm2 82 uW 125 KS/s 3-Axis Readout Circuit for Capacitive MEMS Accelerometer", IEEE A-SSCC 2013, Section III.
 
 ```
              vdda                          vddd
