@@ -66,7 +66,7 @@ Filtered vref follows its own input
 Ring oscillator
 ---------------
 
-The ring is a gated ring oscillator of five current-starved stages that runs near 90 MHz at typical and trim 4'b1000. Each of the ten stage transitions of a period is one code of 1.11 ns, as in the gated-ring TDC of Straayer and Perrott ("A Multi-Path Gated Ring Oscillator TDC With First-Order Noise Shaping", IEEE Journal of Solid-State Circuits, 2009). The window ``cmp_p xor cmp_n``, gated by ``arm`` and ``rst``, switches every stage at both rails, so the ring freezes where it is when the window closes. A buffer squares each stage node, and the logic reads the frozen taps after its crossing synchronisers and forms code = 5 x (edges of ``ring_clk``) + (stages ``n1`` to ``n4`` switched since the last ``n0`` edge) - 4. While ``rst`` is high the nodes rest at ``n0`` = 0, ``n1`` = 1, ``n2`` = 0, ``n3`` = 1, ``n4`` = 0, and ``n0`` rises first on release.
+The ring is a gated ring oscillator of five current-starved stages that runs near 90 MHz at typical and trim 4'b1000. Each of the ten stage transitions of a period is one code of 1.11 ns, as in the gated-ring TDC of Straayer and Perrott ("A Multi-Path Gated Ring Oscillator TDC With First-Order Noise Shaping", IEEE Journal of Solid-State Circuits, 2009). The first comparator to fire switches every stage on at both rails while ``arm`` is high. The second starts a replica of the first stage, a copy of S0 and its buffer leaving rest, and when that replica's buffer has switched the buffers are held and every stage is cut, so the ring freezes where it is. The open and close paths hold the same kinds of gate, and the replica sits on a lighter node than ``n0``, so code 1 begins about half a stage delay into the window at every corner. A buffer squares each stage node, and the logic reads the frozen taps after its crossing synchronisers and forms code = 5 x (edges of ``ring_clk``) + (stages ``n1`` to ``n4`` switched since the last ``n0`` edge) - 4. While ``rst`` is high, and until the window opens, the nodes rest at ``n0`` = 0, ``n1`` = 1, ``n2`` = 0, ``n3`` = 1, ``n4`` = 0, and ``n0`` rises first.
 
 The stage sources sit on two bias lines, ``vbp`` and ``vbn``, which are the gates of replicas of the stage's pull-up and pull-down paths with every switch fully on. The lines are live from ``arm`` on, so they sit at their working point when the window opens. Once both comparators have fired the lines go to the rails, and a frozen stage then leaks only through two off devices in series. The frequency follows ``ib_ring`` and so the bridges' resistor corner, which puts it near 60 MHz at slow and 134 MHz at fast. The legs come from trimmed banks on ``ib_ring``, with a leg current of 1 + (k - 8)/32 of nominal, where k is the trim code.
 
@@ -103,7 +103,7 @@ The subcircuits are ``ring_gate`` (window gate, bias enable and output hold), ``
      - out
      - squared ``n1`` to ``n4``, high when the node is high
 
-You can check the ring with the ring bench, which holds it at its bias point behind kit cells and prints the frequency at trims 0000, 1000 and 1111, the law exponent ln(f15/f0)/ln(1.625), the ten tap steps of one period, the frozen levels and their drift over 1 us, and the supply current. The table gives the figures of the ring bench on the schematic.
+You can check the ring with the ring bench, which holds it at its bias point behind kit cells and prints the frequency at trims 0000, 1000 and 1111, the law exponent ln(f15/f0)/ln(1.625), the ten tap steps of one period, the frozen levels and their drift over 1 us, and the supply current. The table gives the figures of the ring bench on the schematic, with the wire loads of the ring's floorplan (``signoff sim signoff/vettle.toml ring --corner C`` on 8e78cdd).
 
 .. list-table:: Ring bench, schematic
    :header-rows: 1
@@ -112,32 +112,41 @@ You can check the ring with the ring bench, which holds it at its bias point beh
      - typ
      - slow
      - fast
+     - ss_bcs_lowv_hot
    * - f at trim 0000, 1000, 1111 (MHz)
-     - 67.4, 90.6, 110.5
-     - 45.9, 60.4, 72.9
-     - 100.3, 133.7, 162.7
+     - 67.5, 90.5, 110.2
+     - 44.3, 58.2, 70.1
+     - 102.2, 136.2, 165.7
+     - 103.5, 130.6, 150.3
    * - law exponent (at least 0.9)
-     - 1.017
-     - 0.953
-     - 0.997
+     - 1.008
+     - 0.946
+     - 0.995
+     - 0.770
    * - mean stage delay (ns)
-     - 1.104
-     - 1.655
-     - 0.748
+     - 1.105
+     - 1.718
+     - 0.734
+     - 0.766
    * - spread of the ten tap steps, (max - min)/mean
-     - 13.8 %
-     - 31.9 %
-     - 42.3 %
+     - 21.3 %
+     - 35.7 %
+     - 47.5 %
+     - 39.6 %
    * - current armed, running, frozen (uA)
-     - 22.5, 55.4, 0.003
-     - 13.6, 32.7, 0.001
-     - 38.2, 100.4, 0.14
+     - 25.2, 60.2, 0.006
+     - 15.2, 35.4, 0.002
+     - 42.8, 108.5, 0.18
+     - 32.7, 70.1, 0.005
    * - worst frozen node drift in 1 us (mV)
-     - 44
-     - 19
-     - 97
+     - 42
+     - 15
+     - 96
+     - 31
 
-Note that the legs draw their current from ``arm`` until the window closes, about 22 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
+The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode, with windows in quarter-LSB steps over two ring periods. Its figures are in the README.
+
+Note that the legs draw their current from ``arm`` until the ring is cut, about 25 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
 
 Stage gates loaded the reference diode
    With the stage foot sources on the 2 uA diode, their gate charge moved ``ib_ring`` by 13 mV at every window edge, and the frequency drifted 4 % over a window. The stages were then biased from gated head and foot legs, with only a short bank and a 2 pF MIM on ``ib_ring``.
@@ -257,7 +266,10 @@ Element order moved the comparator-edge stall
    Moving the supplies and pins of the channel benches into one include changed the order of the deck, and the cycle bench at slow then stopped at 8.7265 us with ``xtrtol=2``. On the extracted core with the gated ring, the transfer bench stopped at the first comparator decision at typ and slow. Each of these let one failing run through and not another: ``xtrtol`` at 1, 4 or 7, 50 ps input bridge delays, 500 ps output bridge delays. Neither ``rshunt=1e12``, trapezoidal integration, ``gmin=1e-10`` nor a 10 ns output delay of the Icarus bridge helped. The runs went through with the floating rhigh body nets of the extraction removed, or with the largest time step cut from 5 ns to 1 ns. The channel benches now cap the step at 1 ns, which costs about 40 % more CPU, and every run since has gone through (transfer at typ, slow and fast, cycle at slow, power at typ).
 
 The stall came back at two cold crossings
-   With the ring's buffers held ahead of the cut, the crossing run on 78c735c stopped the cycle deck at the comparator edge at ss_bcs_lowv_cold (15.27 us) and ff_wcs_lowv_cold (16.90 us), with "timestep too small, cause unrecorded". Copies of the two run folders with ``xtrtol=1`` ran through and converted (fine code 36 at both, 3.75 and 5.36 us), and so did the ff_wcs_lowv_cold deck with ``xtrtol=2`` and a 0.5 ns largest step (36, 5.36 us). The benches keep ``xtrtol=2`` and the 1 ns step, because the sign-off's corners run through with them, and the two crossings stay without a figure in doc/crossings.rst.
+   With the ring's buffers held ahead of the cut, the crossing run on 78c735c stopped the cycle deck at the comparator edge at ss_bcs_lowv_cold (15.27 us) and ff_wcs_lowv_cold (16.90 us), with "timestep too small, cause unrecorded". Copies of the two run folders with ``xtrtol=1`` ran through and converted (fine code 36 at both, 3.75 and 5.36 us), and so did the ff_wcs_lowv_cold deck with ``xtrtol=2`` and a 0.5 ns largest step (36, 5.36 us). The channel benches kept ``xtrtol=2`` at first, and the two crossings had no figure.
+
+Trtol held at 1 for the cold crossings
+   Copies of the two run folders with ``xtrtol=2`` stopped again at the same times, and with ``xtrtol=1`` they converted. "Cause unrecorded" points to the truncation error control on the fast comparator edge rather than a node that failed to converge. The channel benches (cycle, transfer, phases, the channel half of the power bench and the code sweeps) now take ``xtrtol=1``, ngspice's own value for decks with XSPICE devices, and the 1 ns largest step from one include (benches/channel_transient.sp). With it the cycle bench converted at typ, fast and all ten crossings on fc87968 and ff0f56f, and the transfer and phases benches at typ, slow, fast and ``ss_bcs_lowv_hot`` and power at typ read the same codes as with 2 (runs of ``signoff sim`` on copies of the configuration with the crossings added). ``make crossings`` on c3bf2d4 has a figure at every crossing. With 5 ns steps trtol 1 had let some runs through and not others ("Element order moved the comparator-edge stall"), so the stall may come back as the circuit changes.
 
 Odd codes only at fast, from the time step
    With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
@@ -297,6 +309,18 @@ Fifth attempt, trigger thresholds moved up
 
 Sixth attempt, pull-up stacks held after the pull-down stacks
    The trigger's pull-up stacks (``hold``) were cut one gate before its pull-down stacks (``sense``), so a falling stage node had to be read one gate delay earlier than a rising one, and that gate delay is a large share of a stage delay at the hot crossing. ``hold`` now follows ``sense`` by one gate (two inverters after the NAND4 that ``sense`` inverts). With the ring of the latency work below and its wire loads, a scratch deck of the ring fixture with windows in eighth-LSB steps, decoded as the logic does (not kept), gave odd and even codes of 1.12 and 1.00 LSB at typ, 0.87 and 1.12 at slow, 1.38 and 0.75 at fast and 1.25 and 0.75 at the hot crossing, against 1.25 and 0.79 at typ and 1.5 and 0.5 at the hot crossing before. The ring codes bench gives the figures of record (README).
+
+Icarus ran once in an ngspice process
+   After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench measures the LSB in a first run without the logic (``.if (logic == 0)``, the fixture's controls) and brings the logic in for its one conversion run.
+
+d_cosim held the logic's outputs at 0 through the operating point
+   With ``rst`` and ``arm`` low the ring's nodes floated and the operating point failed at slow. The ring codes bench's conversion run starts with ``uic`` and a 2 us lead-in, and ``rst`` rises as soon as the logic runs.
+
+Periodic comparator pulses stopped the ring codes bench
+   PULSE sources of about 100 periods, and 20 ns falls, stopped runs with "timestep too small, cause unrecorded" at a comparator edge at typ and slow. Each conversion has a PWL row of its own with 0.2 ns edges, whose times are functions of the measured LSB, and every corner runs through. The root cause was not found.
+
+Window times from meas were 0.09 LSB coarse
+   ``meas`` prints 7 digits, 100 ps at 340 us, so the set windows first came out with a sawtooth error of up to 0.07 LSB. The bench finds each comparator edge in the saved vectors and interpolates, and its windows match the set ones within 0.003 LSB.
 
 Transfer deck lost 5 fF in the split
    Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.

@@ -170,7 +170,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
    * - 32
      - The cycle deck stopped with "timestep too small" at the comparator edge at ss MOS, bcs rhigh, 1.08 V, -40 C and at ff MOS, wcs rhigh, 1.08 V, -40 C, so the crossings had no figure there.
      - Minor
-     - CHANNEL_SETTING
+     - The channel benches take trtol 1 (``xtrtol=1``, ngspice's own value once XSPICE devices are present) and a 1 ns largest step from one include, with which the cycle deck converted at every crossing.
      - Crossing runs (doc/crossings.rst), with a figure at every crossing.
    * - 33
      - The code-sweep entry stood under the parts not built yet, though the sweeps were built and what stayed open was their reading.

@@ -22,58 +22,66 @@ A start edge charges both sense nodes through matched rhigh bridges. Two continu
 
 ## Results
 
-The channel benches simulate the drawn core from its extraction (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Mismatch rows use 40 fixed seeds at each temperature. The runs behind the figures are:
+The channel benches simulate the drawn core from its extraction (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads, inside blocks as well as between them. Mismatch rows use 40 fixed seeds at each temperature. The runs behind the figures are:
 
 | Run | Command | Tree |
 |---|---|---|
-| A | `signoff sim signoff/vettle.toml transfer --corner C` | the working tree that became 7a19169 at typ and fast, 7a19169 at slow and ss_bcs_lowv_hot |
-| B | `signoff sim signoff/vettle.toml phases --corner typ,slow,fast,ss_bcs_lowv_hot` | 7a19169 |
-| C | `signoff sim signoff/vettle.toml cycle --corner slow` | the working tree that became 7a19169 |
-| D | `signoff sim signoff/vettle.toml power --corner typ` | the working tree that became 7a19169 |
-| E | `make crossings` (doc/crossings.rst) | 78c735c, whose circuits are those of 7a19169 |
-| F | offset bench at slow, -40 and 85 C, 40 samples each (design notes, Layout) | 28ee9fd |
-| G | `signoff run signoff/vettle_core.toml` (design notes, Layout) | 28ee9fd |
+| A | `make signoff` (`signoff run` on both configurations), in a clean worktree | c9f7725 |
+| B | `make crossings` (doc/crossings.rst) | c3bf2d4, whose circuits are those of c9f7725 |
 
-In the table, "all" means typ, slow and fast. The sign-off also runs every unrestricted row at the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner. There the transfer bench read -38 -28 -18 -8 0 8 18 28 38 (run A, `codes_typical` 2 codes) and the phases bench 13 to 17 (run B). Its startup and loop figures (5.38 us, 71.7 deg) come from `signoff sim signoff/vettle.toml startup loop --corner ss_bcs_lowv_hot` on dac50af, whose bias is the present one.
+Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open. It took 48.6 minutes on 8 cores (344 CPU minutes). The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 (typ), 2 (slow), 1 (fast) | all | A |
-| Coarse codes from -16 to +16 fF in 4 fF steps | | -40 -29 -19 -9 0 9 19 29 39 | typ | A |
-| | | -38 -28 -18 -8 0 8 18 28 38 | slow | A |
-| | | -39 -29 -19 -9 0 9 19 29 39 | fast | A |
-| Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | all | A |
-| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 38 to 40 codes | all | A |
-| Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.37 us (fine code 38) | slow | C |
-| Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 2.23 and 2.14 fF) | slow | F |
-| Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C (sigma 2.10 and 2.10 fF) | slow | F |
-| Average power, +8 fF coarse (`power`) | at most 75 uW | 24.1 uW (analog 15.5, logic 8.6), code 19 in both halves | typ | D |
-| Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.1 us worst (ff, wcs, 1.32 V, -40 C, 100 us ramp) | crossings | E |
-| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 69.2 deg worst (ff, bcs, 1.08 V, 85 C) | crossings | E |
+| Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 | typ | A |
+| Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | every corner | A |
+| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 38 to 41 codes | every corner | A |
+| Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.37 us | slow | A |
+| Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
+| Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
+| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | 26.4 uW (analog 15.9, logic 10.4 of which 2.0 is the charge of the logic's input pins), code 20 in both halves | typ | A |
+| Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.08 us worst (slow, 100 us ramp); 6.1 us at the worst crossing | every corner; crossings | A; B |
+| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg worst (fast); 69.2 deg at the worst crossing | every corner; crossings | A; B |
 | Model against transistors (`model_agreement`) | at most 2 codes | not built yet | | |
 | Input-referred noise, fine (`model_noise`, stretch) | at most 0.3 fF rms | not built yet | | |
 | Logic bench, reset test, flow rows | | not built yet | | |
+
+The transfer bench's coarse codes from -16 to +16 fF in 4 fF steps (ideal -40 -30 -20 -10 0 10 20 30 40), run A:
+
+| Corner | Codes | Largest error |
+|---|---|---|
+| typ | -41 -30 -20 -10 0 10 20 30 41 | 1 |
+| slow | -38 -28 -19 -9 0 9 19 28 38 | 2 |
+| fast | -41 -30 -20 -10 0 10 20 30 40 | 1 |
+| ss_bcs_lowv_hot | -39 -29 -19 -10 0 9 19 29 39 | 1 |
+
+Code 0 is one LSB wide and code 1 begins within 0.25 to 0.75 LSB at every corner (ring codes bench below), so what is left is a full-scale error of -5 % at slow and up to +2.5 % at typ and fast. At slow that puts +-16 and +-12 fF two codes from ideal, one more than the one-code target set for every corner. The full-scale rows hold with a wide margin.
 
 Rows of the project's own:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.017 typ, 0.952 slow, 0.997 fast; 0.821 at ss_bcs_lowv_hot (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | the ring bench |
-| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ and fast; 13, 14, 15 at slow and ss_bcs_lowv_hot | B |
-| `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 at every corner (codes 14 to 18 at typ and fast, 13 to 17 at slow and ss_bcs_lowv_hot) | B |
-| `cycle_converts` | 1 | 1 | C |
-| `bias_live` | 1 | 1 at every crossing and ramp | E |
-| `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.0177 to 0.0196 fF | G |
+| `code1_begin`, window at which code 1 begins | 0.25 to 0.75 LSB | 0.625 typ, 0.625 slow, 0.376 fast, 0.376 ss_bcs_lowv_hot | A |
+| `code0_width`, from where code -1 ends to where code 1 begins | at most 1.5 LSB | 1.25, 1.25, 0.75, 0.75 | A |
+| `code_narrowest` and `code_widest`, codes over two ring periods | 0.5 to 1.5 LSB | 0.75 to 1.25 typ, 1.00 slow, 0.75 to 1.50 fast, 0.75 to 1.25 ss_bcs_lowv_hot | A |
+| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.008 typ, 0.946 slow, 0.995 fast; 0.770 at ss_bcs_lowv_hot (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | A |
+| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 15, 16, 17 at typ and fast; 14, 15, 16 at slow | A |
+| `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 at every corner | A |
+| `cycle_converts` | 1 | 1 | A |
+| `bias_live` | 1 | 1 at every corner, crossing and ramp | A, B |
+| `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.020 fF worst | A |
 
-The fine code at +8 fF (ideal 40) lies between 37 and 41 at eight crossings of the corners (run E), inside the 28 to 52 of the full-scale rows. At ss_bcs_lowv_cold and ff_wcs_lowv_cold the cycle deck stopped at the comparator edge with "timestep too small", so run E has no figure there. Copies of those two decks run with `xtrtol=1` in place of 2 converted, both to fine code 36 (3.75 and 5.36 us), see the design notes.
+The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias, and converts windows of set lengths from -4 to +20 LSB in quarter-LSB steps, where an LSB is the ring's stage delay at that corner (1.107 ns at typ, 1.723 ns at slow, 0.735 ns at fast). Its widths are quarter-LSB steps apart. No code inside the sweep was missing at any corner, and no longer window read a smaller code.
 
-The code sweeps at typical (`make sweep-coarse` and `make sweep-fine`, doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst, tree 7a19169) step the input by one LSB. The fine sweep reads every code from -39 to 39, and the coarse sweep every code from -40 to 39 except -38, -36, -34, -32, -30, 32, 34 and 38, with a largest step error of 1 code in both. Code 0 appears at three inputs in both ranges, because a window shorter than one code counts zero whichever comparator fires first. The ring bins bench (`make ring-bins`, benches/ring_bins.sp), which sweeps the window over two ring periods and finds each code edge to 1/16 of a stage delay, shows why codes are missed: the readout of the ring's slow ramps makes odd and even codes unequal, 1.31 and 0.90 ns at typ (bin spread 37 %), 1.11 and 0.37 ns at ss_bcs_lowv_hot (103 %), and equal at slow (0 %), so a one-LSB step can pass over a narrow code. Five attempts at it are recorded in doc/design_notes.rst, and the coarse sweep stands in `signoff/pending`.
+The fine code at +8 fF (ideal 40) lies between 37 and 42 at all ten crossings of the corners (run B), inside the 28 to 52 of the full-scale rows, and the cycle deck converted at every one of them.
 
-Block figures, from the ring bench (`signoff sim signoff/vettle.toml ring --corner C` on the working tree that became 7a19169) and the startup bench:
+The code sweeps at typical (`make sweep-coarse` and `make sweep-fine`, doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst, tree 7a19169) step the input by exactly one LSB, so they show where each input landed rather than how wide each code is, and a code narrower than a step can be passed over. On the ring of 7a19169 the coarse sweep passed over eight even codes that the ring bins bench measured at 0.82 LSB. They have not been rerun on the present ring, whose codes the ring codes bench measures directly. A code counts as missing only where its measured width is zero.
+
+Block figures, from the ring and startup benches of run A:
 
 | Block | Figure |
 |---|---|
-| Ring oscillator | 90.6 MHz at typ (trim 4'b1000), 60.4 MHz at slow, 133.7 MHz at fast; 67.4 and 110.5 MHz at trim 4'b0000 and 4'b1111 (typ); ten codes a period |
+| Ring oscillator | 90.5 MHz at typ (trim 4'b1000), 58.2 MHz at slow, 136.2 MHz at fast; 67.5 and 110.2 MHz at trim 4'b0000 and 4'b1111 (typ); ten codes a period |
 | Bias | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA at typ |
 
 ## Layout
