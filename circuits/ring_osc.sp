@@ -22,7 +22,7 @@ XB4 n4 tap4 hold sense rst_n vssd vddd vssd ring_buffer
 
 * replica of the first transition, started when both comparators have fired
 * It is S0 leaving rest with its buffer, on a node without the next stage's input
-* and the long wire, so done rises about half a stage delay before ring_clk would
+* and n0's wire, so done rises about half a stage delay before ring_clk would
 * after the same start. The ring is cut on done, so code 1 begins half a stage
 * delay into the window at every corner, where the gate delays of the open and
 * close paths cancel.
@@ -140,17 +140,16 @@ XMe6 bias_b done_n vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.
 XMe7 bias_on bias_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe8 bias_on bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* hold = !(opened & done_n & arm & rst_n), a NAND4 beside run_n
+* hold_x = !(opened & done_n & arm & rst_n), a NAND4 beside run_n
 * run_n's own function, in a gate of its own so that the buffers' 13 um of
 * hold gates does not load run_n, which sets the stage switches' timing.
-* The buffers are held as the stages are cut, each stack one gate ahead of
-* the stage switches of its own kind: the trigger's pull-up stack (hold) with
-* run_n's timing, its pull-down stack (sense) with run's. A stage node that
-* is still moving when its stage is cut goes on by 0.1 to 0.2 V as the
-* stage's inner nodes share their charge onto it, and a buffer still live
-* then read rising nodes early and falling ones late, which made the odd
-* codes wide and the even codes narrow.
-XMh1 hold_x opened vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives five hold switches and the sense inverter, about 13 um of gate
+* sense, the trigger's pull-down stacks, switches one inverter after hold_x, and
+* hold, its pull-up stacks, two inverters after hold_x. With hold one gate
+* ahead of sense, a falling stage node had to be read a gate delay earlier
+* than a rising one, which made the odd codes wide and the even codes narrow
+* where a gate delay is a large share of a stage delay (1.5 and 0.5 LSB at
+* ss_bcs_lowv_hot).
+XMh1 hold_x opened vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives sense's and hold_y's inverters and its wire
 XMh2 hold_x arm vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMh3 hold_x rst_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMh9 hold_x done_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -162,7 +161,7 @@ XMh5 sense hold_x vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.0
 XMh6 sense hold_x vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMh11 hold_y hold_x vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMh12 hold_y hold_x vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMh13 hold hold_y vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMh13 hold hold_y vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; drives five hold switches, about 10 um of gate, and 4 fF of wire
 XMh14 hold hold_y vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends ring_gate
 
