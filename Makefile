@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/vettle_core.gds
 SHELL := /bin/bash
 
-.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins test unit signoff pending clean
+.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins ring-codes-windows test unit signoff pending clean
 
 all: rtl synth gds
 
@@ -62,6 +62,10 @@ ring-bins:
 	set -o pipefail; for corner in $(RING_CORNERS); do \
 	  signoff sim build/ring_bins.toml ring_bins --corner $$corner -j 1 --out build/ring_bins/$$corner | tee build/ring_bins/$$corner.log || exit 1; \
 	done
+
+# Window drivers of the ring codes bench, committed with their generator
+ring-codes-windows:
+	$(PYTHON) scripts/ring_codes_windows.py
 
 # Tests and sign-off
 test: all unit signoff
