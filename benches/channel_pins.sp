@@ -52,3 +52,6 @@ ccode_1 code_1 0 50f
 ccode_0 code_0 0 50f
 cvalid valid 0 50f
 coverflow overflow 0 50f
+
+* Solve with KLU
+.options klu

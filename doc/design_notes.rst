@@ -274,6 +274,12 @@ Trtol held at 1 for the cold crossings
 Odd codes only at fast, from the time step
    With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
 
+The sign-off took 44 to 49 minutes
+   CI took 44.4 minutes and ``make signoff`` 48.6 minutes on 8 cores (315 and 344 CPU minutes), against a target of 30. A profile of the transfer deck (``perf`` over its first 8 us at typ) put about 70 % of the time in the kit's PSP model and its maths, so the cost follows time points times devices. With the 1 ns cap a period of 8 us took about 17,000 points: 8,000 from the cap, about 45 at each clk edge (5,800 a period), where the clk pin cell switches in a few ps, and about 3,000 in the conversion itself. The channel benches now cap the step at 2 ns and solve with KLU. The transfer bench then took 127,367 points at typ in place of 167,653, and read the same codes at typ, slow and ``ss_bcs_lowv_hot`` and 41 for 40 at +16 fF at fast. The phases bench read 15 to 19 at typ and fast, and the cycle deck gave the fine codes and times of doc/crossings.rst at slow, ``ss_bcs_lowv_cold`` and ``ff_wcs_lowv_cold`` (37, 3.748 us and 37, 5.364 us at the two cold crossings). KLU alone took the transfer bench at typ from 1924 s in CI to 1528 s, with the same points on a less loaded machine. Three other cuts were tried and not kept. A 165 fF load on the logic's clk input (its 46 flop clock pins and their wire) raised the points of an idle 0.5 us from 865 to 1050. A sine in place of the triangle on the ring codes bench's clk gave the same figures in the same time (782 s against 804 s at typ). Leaving out the settling conversion of the transfer and phases benches changed a code (next note). The power bench's logic half takes about 22 minutes alone and starts only after the 80 offset samples, because the locked rows come first, so the sign-off cannot end much before half an hour as it stands. The figures of the run after this change are in the README.
+
+The first conversion after reset was one code short at slow
+   With the settling conversion left out, the transfer bench at slow read -37 at -16 fF in the first conversion after reset, where every later conversion read as before (-28 to 38, KLU and 2 ns steps). The same change left the first code of the phases bench at slow and ``ss_bcs_lowv_hot`` unchanged (14). The cause was not looked into, and the benches keep their settling conversion. ib_ring's filter settling after the supply ramp is one candidate. Until it is understood, the first code after reset must be treated as one code less accurate at slow.
+
 Ring law short at one crossing
    The crossing runs (doc/crossings.rst) gave a law exponent of 0.821 at ss MOS, bcs rhigh, 1.08 V and 85 C, where ib_ring is 2.75 uA on the weakest devices, against 0.92 to 1.05 at every other crossing. The same devices gave 0.964 at 1.32 V, so headroom in the stage or its bias at the largest current is the likely cause. The crossing is kept as a corner of the project's own, and the row stays pending: the three attempts under the ring reached 0.956, but the ring they left was not kept ("The third attempt was not kept"). The fine code at +8 fF there is 38, so full scale still holds.
 
