@@ -26,10 +26,10 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 
 | Run | Command | Tree |
 |---|---|---|
-| A | `make signoff` (`signoff run` on both configurations), in a clean worktree | c9f7725 |
-| B | `make crossings` (doc/crossings.rst) | c3bf2d4, whose circuits are those of c9f7725 |
+| A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | ffdf412 |
+| B | `make crossings` (doc/crossings.rst), with 1 ns steps; the cycle deck with 2 ns steps and KLU gave the same fine codes and times at slow, ss_bcs_lowv_cold and ff_wcs_lowv_cold | c3bf2d4, whose circuits are those of ffdf412 |
 
-Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open. It took 48.6 minutes on 8 cores (344 CPU minutes). The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
+Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open, and 44 tests passed. It took 37.6 minutes on 8 cores, against 44.4 minutes for the same run before the channel benches took KLU and a 2 ns step (design notes). signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -52,10 +52,10 @@ The transfer bench's coarse codes from -16 to +16 fF in 4 fF steps (ideal -40 -3
 |---|---|---|
 | typ | -41 -30 -20 -10 0 10 20 30 41 | 1 |
 | slow | -38 -28 -19 -9 0 9 19 28 38 | 2 |
-| fast | -41 -30 -20 -10 0 10 20 30 40 | 1 |
+| fast | -41 -30 -20 -10 0 10 20 30 41 | 1 |
 | ss_bcs_lowv_hot | -39 -29 -19 -10 0 9 19 29 39 | 1 |
 
-Code 0 is one LSB wide and code 1 begins within 0.25 to 0.75 LSB at every corner (ring codes bench below), so what is left is a full-scale error of -5 % at slow and up to +2.5 % at typ and fast. At slow that puts +-16 and +-12 fF two codes from ideal, one more than the one-code target set for every corner. The full-scale rows hold with a wide margin.
+Code 0 is one LSB wide and code 1 begins within 0.25 to 0.75 LSB at every corner (ring codes bench below), so what is left is a full-scale error of -5 % at slow and up to +2.5 % at typ and fast. At slow that puts +-16 and +-12 fF two codes from ideal, one more than the one-code target set for every corner. The design notes ("Full scale 5 % low at slow") trace it to ib_ring following the supply through vref. The full-scale rows hold with a wide margin.
 
 Rows of the project's own:
 
