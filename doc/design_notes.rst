@@ -278,7 +278,7 @@ Full scale 5 % low at slow
    At slow the transfer bench reads 38 at +-16 fF and 28 at +-12 fF, two codes from ideal, where typ reads 41 and 30. Code 0 and code 1 are where they should be (ring codes bench), so this is a gain error. From the ring bench, ib_ring falls from 2.002 to 1.239 uA and f_ring from 90.50 to 58.19 MHz, so f_ring per unit of current rises 3.9 % at slow. The loop sets ib_ring to vref/R_r, and vref is half the supply, so R_r rises by 0.9/0.619 = 1.454. The coarse codes divided by f_ring give a bridge gain ratio of 1.44 to 1.48 between the two corners (12 to 16 fF), so the bridge follows R_r and the error comes from the supply: ib_ring falls with vdd (-10 % at 1.08 V), and the ring's frequency per unit of current would have to rise 11 % to cancel it. At fast (1.32 V) it falls 10.4 % (136.2 MHz at 3.36 uA), which cancels the supply there. The wcs wire loads take 1.2 % of the 5 % (58.90 MHz at slow with typical capacitors, ring bench on a copy of the configuration with that corner). A stage swing that follows vref rather than the supply would remove the error. It was not tried.
 
 The sign-off took 44 to 49 minutes
-   CI took 44.4 minutes and ``make signoff`` 48.6 minutes on 8 cores (315 and 344 CPU minutes), against a target of 30. A profile of the transfer deck (``perf`` over its first 8 us at typ) put about 70 % of the time in the kit's PSP model and its maths, so the cost follows time points times devices. With the 1 ns cap a period of 8 us took about 17,000 points: 8,000 from the cap, about 45 at each clk edge (5,800 a period), where the clk pin cell switches in a few ps, and about 3,000 in the conversion itself. The channel benches now cap the step at 2 ns and solve with KLU. The transfer bench then took 127,367 points at typ in place of 167,653, and read the same codes at typ, slow and ``ss_bcs_lowv_hot`` and 41 for 40 at +16 fF at fast. The phases bench read 15 to 19 at typ and fast, and the cycle deck gave the fine codes and times of doc/crossings.rst at slow, ``ss_bcs_lowv_cold`` and ``ff_wcs_lowv_cold`` (37, 3.748 us and 37, 5.364 us at the two cold crossings). KLU alone took the transfer bench at typ from 1924 s in CI to 1528 s, with the same points on a less loaded machine. Three other cuts were tried and not kept. A 165 fF load on the logic's clk input (its 46 flop clock pins and their wire) raised the points of an idle 0.5 us from 865 to 1050. A sine in place of the triangle on the ring codes bench's clk gave the same figures in the same time (782 s against 804 s at typ). Leaving out the settling conversion of the transfer and phases benches changed a code (next note). The power bench's logic half takes about 22 minutes alone and starts only after the 80 offset samples, because the locked rows come first, so the sign-off cannot end much before half an hour as it stands. The figures of the run after this change are in the README.
+   CI took 44.4 minutes and ``make signoff`` 48.6 minutes on 8 cores (315 and 344 CPU minutes), against a target of 30. A profile of the transfer deck (``perf`` over its first 8 us at typ) put about 70 % of the time in the kit's PSP model and its maths, so the cost follows time points times devices. With the 1 ns cap a period of 8 us took about 17,000 points: 8,000 from the cap, about 45 at each clk edge (5,800 a period), where the clk pin cell switches in a few ps, and about 3,000 in the conversion itself. The channel benches now cap the step at 2 ns and solve with KLU. With both (``signoff sim`` on 6b1cb96 with the two settings), the transfer bench took 127,367 points at typ in place of 167,653, and read the same codes at typ, slow and ``ss_bcs_lowv_hot`` and 41 for 40 at +16 fF at fast. The phases bench read 15 to 19 at typ and fast, and the cycle deck gave the fine codes and times of doc/crossings.rst at slow, ``ss_bcs_lowv_cold`` and ``ff_wcs_lowv_cold`` (37, 3.748 us and 37, 5.364 us at the two cold crossings). KLU alone took the transfer bench at typ from 1924 s in CI to 1528 s, with the same points on a less loaded machine. Three other cuts were tried and not kept. A 165 fF load on the logic's clk input (its 46 flop clock pins and their wire) raised the points of an idle 0.5 us from 865 to 1050. A sine in place of the triangle on the ring codes bench's clk gave the same figures in the same time (782 s against 804 s at typ). Leaving out the settling conversion of the transfer and phases benches changed a code (next note). The power bench's logic half takes about 22 minutes alone and starts only after the 80 offset samples, because the locked rows come first, so the sign-off cannot end much before half an hour as it stands. The figures of the run after this change are in the README.
 
 The first conversion after reset was one code short at slow
    With the settling conversion left out, the transfer bench at slow read -37 at -16 fF in the first conversion after reset, where every later conversion read as before (-28 to 38, KLU and 2 ns steps). The same change left the first code of the phases bench at slow and ``ss_bcs_lowv_hot`` unchanged (14). The cause was not looked into, and the benches keep their settling conversion. ib_ring's filter settling after the supply ramp is one candidate. Until it is understood, the first code after reset must be treated as one code less accurate at slow.
