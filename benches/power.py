@@ -24,6 +24,10 @@ END = FIRST_STROBE + PERIOD + 0.05e-6
 # The logic half starts 0.5 us before reset is released, on a settled supply, because the
 # kit-cell logic costs about a minute of CPU per simulated microsecond
 LOGIC_START = RESET_RELEASE - 0.5e-6
+# The recorded inputs are replayed within 20 mV: every corner of a source is a breakpoint. At typ
+# 20 mV kept 467 corners where 2 mV kept 1786, and the logic half took 1085 s against 1326 s
+# for a figure 0.05 % lower (copies of the CI run's logic deck on ffdf412, run side by side)
+REPLAY_TOLERANCE = 0.02
 IDEAL_CODE = 20
 CODE_TOLERANCE = 2
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -376,7 +380,7 @@ def main():
         name = next((key for key in columns if key.lower() == vector.lower()), None)
         if name is None:
             raise ValueError(f"the channel half recorded no waveform {vector} for {port}")
-        waveforms[port] = compress(*from_start(columns["time"], columns[name], LOGIC_START), 0.002)
+        waveforms[port] = compress(*from_start(columns["time"], columns[name], LOGIC_START), REPLAY_TOLERANCE)
     print(f"power: recorded the inputs of {len(inputs)} input cells, "
           f"{sum(len(times) for times, _ in waveforms.values())} PWL points in all", flush=True)
 

@@ -275,13 +275,34 @@ Odd codes only at fast, from the time step
    With the gated ring and steps up to 5 ns, the transfer bench at fast read 15, 15, 17, 17 and 19 at +6.0 to +7.6 fF, so two of the five ring phases never appeared. The ring's stage steps at fast are 0.6 to 0.9 ns, far shorter than the largest step, and the codes were wrong in the simulation rather than in the circuit: with the step capped at 1 ns the same conversions read 14, 15, 16, 17 and 18.
 
 Full scale 5 % low at slow
-   At slow the transfer bench reads 38 at +-16 fF and 28 at +-12 fF, two codes from ideal, where typ reads 41 and 30. Code 0 and code 1 are where they should be (ring codes bench), so this is a gain error. From the ring bench, ib_ring falls from 2.002 to 1.239 uA and f_ring from 90.50 to 58.19 MHz, so f_ring per unit of current rises 3.9 % at slow. The loop sets ib_ring to vref/R_r, and vref is half the supply, so R_r rises by 0.9/0.619 = 1.454. The coarse codes divided by f_ring give a bridge gain ratio of 1.44 to 1.48 between the two corners (12 to 16 fF), so the bridge follows R_r and the error comes from the supply: ib_ring falls with vdd (-10 % at 1.08 V), and the ring's frequency per unit of current would have to rise 11 % to cancel it. At fast (1.32 V) it falls 10.4 % (136.2 MHz at 3.36 uA), which cancels the supply there. The wcs wire loads take 1.2 % of the 5 % (58.90 MHz at slow with typical capacitors, ring bench on a copy of the configuration with that corner). A stage swing that follows vref rather than the supply would remove the error. It was not tried.
+   At slow the transfer bench reads 38 at +-16 fF and 28 at +-12 fF, two codes from ideal, where typ reads 41 and 30. Code 0 and code 1 are where they should be (ring codes bench), so this is a gain error. From the ring bench, ib_ring falls from 2.002 to 1.239 uA and f_ring from 90.50 to 58.19 MHz, so f_ring per unit of current rises 3.9 % at slow. The loop sets ib_ring to vref/R_r, and vref is half the supply, so R_r rises by 0.9/0.619 = 1.454. The coarse codes divided by f_ring give a bridge gain ratio of 1.44 to 1.48 between the two corners (12 to 16 fF), so the bridge follows R_r and the error comes from the supply: ib_ring falls with vdd (-10 % at 1.08 V), and the ring's frequency per unit of current would have to rise 11 % to cancel it. At fast (1.32 V) it falls 10.4 % (136.2 MHz at 3.36 uA), which cancels the supply there. The wcs wire loads take 1.2 % of the 5 % (58.90 MHz at slow with typical capacitors, ring bench on a copy of the configuration with that corner). The ring bench with the supply moved alone (``signoff sim`` with ``--at vdd``, on 6ea96c3) splits it further. f_ring per unit of current is 45.2 MHz/uA at typ, 49.3 at typ and 1.08 V (88.88 MHz at 1.802 uA, +9.1 % against the +11.1 % that cancels the supply), 41.2 at typ and 1.32 V (-8.9 % against -9.1 %), 44.7 at slow's devices and 1.2 V (61.55 MHz at 1.377 uA) and 44.5 at fast's devices and 1.2 V. So at typical devices the ring follows the supply to within 2 %, and the devices and temperature of slow cost only 1.1 % at 1.2 V, but on slow's devices the step to 1.08 V raises it only 5.1 %: the supply's share of the error appears where the stage has the least headroom. A stage swing that follows vref rather than the supply would remove the error. It was not tried.
 
 The sign-off took 44 to 49 minutes
    CI took 44.4 minutes and ``make signoff`` 48.6 minutes on 8 cores (315 and 344 CPU minutes), against a target of 30. A profile of the transfer deck (``perf`` over its first 8 us at typ) put about 70 % of the time in the kit's PSP model and its maths, so the cost follows time points times devices. With the 1 ns cap a period of 8 us took about 17,000 points: 8,000 from the cap, about 45 at each clk edge (5,800 a period), where the clk pin cell switches in a few ps, and about 3,000 in the conversion itself. The channel benches now cap the step at 2 ns and solve with KLU. With both (``signoff sim`` on 6b1cb96 with the two settings), the transfer bench took 127,367 points at typ in place of 167,653, and read the same codes at typ, slow and ``ss_bcs_lowv_hot`` and 41 for 40 at +16 fF at fast. The phases bench read 15 to 19 at typ and fast, and the cycle deck gave the fine codes and times of doc/crossings.rst at slow, ``ss_bcs_lowv_cold`` and ``ff_wcs_lowv_cold`` (37, 3.748 us and 37, 5.364 us at the two cold crossings). KLU alone took the transfer bench at typ from 1924 s in CI to 1528 s, with the same points on a less loaded machine. Three other cuts were tried and not kept. A 165 fF load on the logic's clk input (its 46 flop clock pins and their wire) raised the points of an idle 0.5 us from 865 to 1050. A sine in place of the triangle on the ring codes bench's clk gave the same figures in the same time (782 s against 804 s at typ). Leaving out the settling conversion of the transfer and phases benches changed a code (next note). The power bench's logic half takes about 22 minutes alone and starts only after the 80 offset samples, because the locked rows come first, so the sign-off cannot end much before half an hour as it stands. The figures of the run after this change are in the README.
 
-The first conversion after reset was one code short at slow
-   With the settling conversion left out, the transfer bench at slow read -37 at -16 fF in the first conversion after reset, where every later conversion read as before (-28 to 38, KLU and 2 ns steps). The same change left the first code of the phases bench at slow and ``ss_bcs_lowv_hot`` unchanged (14). The cause was not looked into, and the benches keep their settling conversion. ib_ring's filter settling after the supply ramp is one candidate. Until it is understood, the first code after reset must be treated as one code less accurate at slow.
+Three attempts at the full scale at slow
+   The ring bench at typ and slow (``signoff sim`` on copies of 6ea96c3, ring only) tells the full-scale ratio between the two corners as 1.454 x f_ring(slow)/f_ring(typ), the first factor being the bridge's R_r ratio (0.935 as the ring stands: 58.19 against 90.50 MHz, which the transfer bench reads as 38 against 41). Each attempt changed the stage and its replica in ring_bias together.
+
+   * Input switches (XMpi and XMni) at twice their width: 41.69 against 61.75 MHz, ratio 0.982, but the larger gates cut f_ring by a third. At 1.5 times: 48.67 against 73.64 MHz, 0.961. At half: 70.18 against 113.58 MHz, 0.898, so the slow corner's supply loss follows the switches' strength against the source's. At typ and 1.08 V the twice-wide switches raised f_ring per unit of current 11.0 % (9.1 % as it stands), the whole of what the supply takes.
+   * The twice-wide switches with f_ring brought back by a larger leg (reference of 6 units in place of 8, a leg of 5.33 x ib_ring: 82.18 and 54.59 MHz, ratio 0.966; 5 units, 6.4 x ib_ring: 98.21 and 64.77 MHz, 0.959). The larger current takes most of the gain back, and the ten tap steps spread 25 to 30 % at typ against 21 %. No whole number of units gives 89 MHz, where typ would read 40.
+   * Sources (XMpc and XMnc) at twice their width: 90.35 and 58.59 MHz, ratio 0.943; with the twice-wide switches as well: 62.70 and 42.56 MHz, 0.987, again at two thirds of the frequency.
+
+   None reached a ratio of 0.975 at about 89 MHz, which would put slow within one code, and none was carried to the channel, so the ring stays as it was. What the figures point to is a stage whose trip point does not ride on the switches' thresholds, such as a swing that follows vref.
+
+The sign-off still needs more than 30 minutes
+   The run folders of the CI run on ffdf412 give each bench's time on the loaded machine: transfer 91.6 CPU minutes (four runs), ring codes 58.1, phases 52.9, power 28.9 (channel half 7.5 minutes, logic half 21.5), the 80 offset samples 15.2, ring 7.5 and cycle 6.3, 261 CPU minutes in all. On 8 cores that is 32.6 minutes before any job waits, and the power bench alone, which starts about 5 minutes in behind the offset samples, ends near 34. Settings were tried on copies of signoff's transfer deck at typ, cut to its first 20 us (lead-in and two conversions), run side by side (31,190 accepted points and 345 to 389 s as it stands):
+
+   * clk edges of 5 ns: 32,305 points, 396 s; a triangle clk: 26,421 points, 362 s;
+   * no step cap: 25,797 points, 325 s, with the stalls of "Element order moved the comparator-edge stall";
+   * ``xtrtol=3``: 24,786 points, 332 s; ``xtrtol=7``: 20,950 points, 261 s, but ``signoff sim`` on a tree with it stopped the phases bench at fast (5.62 us) and the power bench's channel half at typ (5.14 us) with "timestep too small, cause unrecorded", at the first comparator decision;
+   * trapezoidal integration: stopped at 5.99 us the same way;
+   * reltol 1e-3: 19,698 points, 223 s, but -40 for -41 at -16 fF, so the figure follows the tolerance;
+   * ``itl4=40``: the same 31,190 points and 9,361 rejected ones, so the rejections come from the truncation error, not from Newton iterations.
+
+   The ring codes bench with 20 clk cycles a slot in place of 28 (the window 1 us after arm) took 9 % fewer points and read the same codes over 29 windows at typ, but no less time on the loaded machine (210 s against 200 s), and was not kept. The power bench's logic half replays its inputs within 20 mV in place of 2 mV: 1085 s against 1326 s at typ, for a figure 0.05 % lower, and that is kept. reltol 1e-3 in the logic half took 976 s but moved its figure by 2.2 %. With the settings under which every channel bench runs through at every corner, the sign-off is a little over 30 minutes of 8 cores even when perfectly packed, so a 30-minute CI needs fewer simulated conversions or a cheaper channel, and neither was done.
+
+The first conversion after power-up was one code short at slow
+   With the settling conversion left out, the transfer bench at slow read -37 at -16 fF in the first conversion after reset, where every later conversion read as before (-28 to 38, KLU and 2 ns steps). The same change left the first code of the phases bench at slow and ``ss_bcs_lowv_hot`` unchanged (14). The cause is the bias, not the reset: the benches ramp the supply over 1 us and strobe first at 4.04 us, and the startup bench gives the bias 3.69 us at slow from 90 % of the supply to within 5 % of its final current (about 4.6 us after the ramp starts), so the first conversion runs while the bias is still settling. Two copies of signoff's transfer deck at slow (run folder of the CI run on ffdf412, ``xtrtol=1``, 2 ns steps) showed it: with the first strobe at 4.04 us and reset released at 3 us the first conversion read -37 and the second -38; with both moved 4 us later the first conversion read -38. The benches keep their settling conversion, and a conversion counts only once the supply has been up for the start-up time that the specification allows the bias (8 us).
 
 Ring law short at one crossing
    The crossing runs (doc/crossings.rst) gave a law exponent of 0.821 at ss MOS, bcs rhigh, 1.08 V and 85 C, where ib_ring is 2.75 uA on the weakest devices, against 0.92 to 1.05 at every other crossing. The same devices gave 0.964 at 1.32 V, so headroom in the stage or its bias at the largest current is the likely cause. The crossing is kept as a corner of the project's own, and the row stays pending: the three attempts under the ring reached 0.956, but the ring they left was not kept ("The third attempt was not kept"). The fine code at +8 fF there is 38, so full scale still holds.

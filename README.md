@@ -129,6 +129,8 @@ The second builds everything from source and runs the tests and the whole sign-o
 | valid | out | High for one clk cycle after every conversion |
 | overflow | out | Count saturated, no second crossing before the 7 us timeout, or a strobe during a conversion |
 
+A code counts once the supply has been up for the bias start-up time of the specification (8 us). The benches ramp the supply over 1 us and strobe first at 4.04 us, before the bias has settled at slow, and that first conversion read one code short there. The transfer, phases and cycle benches therefore throw their first conversion away; the power bench meters its first one at typ, where the bias settles within 1.0 us (design notes, "The first conversion after power-up was one code short at slow").
+
 ## Project layout
 
 | Folder | Contents |
