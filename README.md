@@ -27,7 +27,7 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 | Run | Command | Tree |
 |---|---|---|
 | A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | ffdf412 |
-| B | `make crossings` (doc/crossings.rst), with 1 ns steps; the cycle deck with 2 ns steps and KLU (`signoff sim` on 6b1cb96 with the two settings of ffdf412) gave the same fine codes and times at slow, ss_bcs_lowv_cold and ff_wcs_lowv_cold | c3bf2d4, whose circuits are those of ffdf412 |
+| B | `make crossings` (doc/crossings.rst), with the channel benches' 2 ns largest step and KLU | d005891 |
 
 Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open, and 44 tests passed. It took 37.6 minutes on 8 cores, against 44.4 minutes for the same run before the channel benches took KLU and a 2 ns step (design notes). signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
