@@ -294,7 +294,7 @@ The sign-off still needs more than 30 minutes
 
    * clk edges of 5 ns: 32,305 points, 396 s; a triangle clk: 26,421 points, 362 s;
    * no step cap: 25,797 points, 325 s, with the stalls of "Element order moved the comparator-edge stall";
-   * ``xtrtol=3``: 24,786 points, 332 s; ``xtrtol=7``: 20,950 points, 261 s, but ``signoff sim`` on a tree with it stopped the phases bench at fast (5.62 us) and the power bench's channel half at typ (5.14 us) with "timestep too small, cause unrecorded", at the first comparator decision;
+   * ``xtrtol=3``: 24,786 points, 332 s; ``xtrtol=7``: 20,950 points, 261 s, but ``signoff sim`` on a tree with it stopped the phases bench at fast (5.62 us) and the power bench's channel half at typ (5.14 us) with "timestep too small, cause unrecorded", at the first comparator decision. A copy of the stopped phases deck at fast, saving every node, showed the accepted steps 2 ns apart right across comp_n's second stage (0.36 to 0.59 V in the last step, its inverter just starting to fall) and 1,414 iterations spent on the last point, so the stop is a Newton failure at the comparator's output edge once trtol lets the step run that long across it;
    * trapezoidal integration: stopped at 5.99 us the same way;
    * reltol 1e-3: 19,698 points, 223 s, but -40 for -41 at -16 fF, so the figure follows the tolerance;
    * ``itl4=40``: the same 31,190 points and 9,361 rejected ones, so the rejections come from the truncation error, not from Newton iterations.
