@@ -299,7 +299,7 @@ The sign-off still needs more than 30 minutes
    * reltol 1e-3: 19,698 points, 223 s, but -40 for -41 at -16 fF, so the figure follows the tolerance;
    * ``itl4=40``: the same 31,190 points and 9,361 rejected ones, so the rejections come from the truncation error, not from Newton iterations.
 
-   The ring codes bench with 20 clk cycles a slot in place of 28 (the window 1 us after arm) took 9 % fewer points and read the same codes over 29 windows at typ, but no less time on the loaded machine (210 s against 200 s), and was not kept. The power bench's logic half replays its inputs within 20 mV in place of 2 mV: 1085 s against 1326 s at typ, for a figure 0.05 % lower, and that is kept. reltol 1e-3 in the logic half took 976 s but moved its figure by 2.2 %. With the settings under which every channel bench runs through at every corner, the sign-off is a little over 30 minutes of 8 cores even when perfectly packed, so a 30-minute CI needs fewer simulated conversions or a cheaper channel, and neither was done.
+   The ring codes bench with 20 clk cycles a slot in place of 28 (the window 1 us after arm) took 9 % fewer points and read the same codes over 29 windows at typ, but no less time on the loaded machine (210 s against 200 s), and was not kept. The power bench's logic half replays its inputs within 20 mV in place of 2 mV: 1085 s against 1326 s at typ, for a figure 0.05 % lower, and that is kept. reltol 1e-3 in the logic half took 976 s but moved its figure by 2.2 %. With the settings under which every channel bench runs through at every corner, the sign-off is a little over 30 minutes of 8 cores even when perfectly packed, so a 30-minute CI needs fewer simulated conversions or a cheaper channel, and neither was done. The CI run on 5ee08c6, the first with the 20 mV replay, took 38.9 minutes: its logic half took 18.8 minutes and the power bench ended 31.6 minutes in, but every other bench ran about 5 % slower than for ffdf412 (272 CPU minutes in all), and the last ring codes run ended at 38.7 minutes.
 
 The first conversion after power-up was one code short at slow
    With the settling conversion left out, the transfer bench at slow read -37 at -16 fF in the first conversion after reset, where every later conversion read as before (-28 to 38, KLU and 2 ns steps). The same change left the first code of the phases bench at slow and ``ss_bcs_lowv_hot`` unchanged (14). The cause is the bias, not the reset: the benches ramp the supply over 1 us and strobe first at 4.04 us, and the startup bench gives the bias 3.69 us at slow from 90 % of the supply to within 5 % of its final current (about 4.6 us after the ramp starts), so the first conversion runs while the bias is still settling. Two copies of signoff's transfer deck at slow (run folder of the CI run on ffdf412, ``xtrtol=1``, 2 ns steps) showed it: with the first strobe at 4.04 us and reset released at 3 us the first conversion read -37 and the second -38; with both moved 4 us later the first conversion read -38. The benches keep their settling conversion, and a conversion counts only once the supply has been up for the start-up time that the specification allows the bias (8 us).

@@ -26,10 +26,10 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 
 | Run | Command | Tree |
 |---|---|---|
-| A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | ffdf412 |
+| A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | 5ee08c6 |
 | B | `make crossings` (doc/crossings.rst), with the channel benches' 2 ns largest step and KLU | d005891 |
 
-Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open, and 44 tests passed. It took 37.6 minutes on 8 cores, against 44.4 minutes for the same run before the channel benches took KLU and a 2 ns step (design notes). signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
+Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open, and 44 tests passed. It took 38.9 minutes on 8 cores (2336 s), against 37.6 minutes for ffdf412, whose circuits and benches it shares except for the power bench's 20 mV input replay, and 44.4 minutes before the channel benches took KLU and a 2 ns step. Its run folders add up to 272 CPU minutes (transfer 96.8, ring codes 61.9, phases 56.8, power 26.3, offset 16.1, ring 7.2, cycle 6.4), more than 8 cores can finish in 30 minutes; the design notes ("The sign-off still needs more than 30 minutes") list the settings tried to cut it. signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only
 | Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.37 us | slow | A |
 | Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
 | Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
-| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | 26.4 uW (analog 15.9, logic 10.4 of which 2.0 is the charge of the logic's input pins), code 20 in both halves | typ | A |
+| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | 26.3 uW (analog 15.9, logic 10.4 of which 2.0 is the charge of the logic's input pins), code 20 in both halves | typ | A |
 | Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.08 us worst (slow, 100 us ramp); 6.1 us at the worst crossing | every corner; crossings | A; B |
 | Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg worst (fast); 69.2 deg at the worst crossing | every corner; crossings | A; B |
 | Model against transistors (`model_agreement`) | at most 2 codes | not built yet | | |
