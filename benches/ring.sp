@@ -35,52 +35,8 @@ let f_ring_mhz = 1e-6/period
 let stage_delay_ns = 1e9*period/10
 let f8_ok = (t_a gt 0)*(t_b gt t_a)
 
-* Time the ten transitions of one period on the squared outputs
-let t1 = -1
-let t2 = -1
-let t3 = -1
-let t4 = -1
-let t5 = -1
-let t6 = -1
-let t7 = -1
-let t8 = -1
-let t9 = -1
-meas tran t1 when v(tap1)=$&th fall=1 td=$&t_a
-meas tran t2 when v(tap2)=$&th rise=1 td=$&t_a
-meas tran t3 when v(tap3)=$&th fall=1 td=$&t_a
-meas tran t4 when v(tap4)=$&th rise=1 td=$&t_a
-meas tran t5 when v(ring_clk)=$&th fall=1 td=$&t_a
-meas tran t6 when v(tap1)=$&th rise=1 td=$&t5
-meas tran t7 when v(tap2)=$&th fall=1 td=$&t5
-meas tran t8 when v(tap3)=$&th rise=1 td=$&t5
-meas tran t9 when v(tap4)=$&th fall=1 td=$&t5
-let t_next = t_a+period
-let steps = vector(10)
-let steps[0] = t1-t_a
-let steps[1] = t2-t1
-let steps[2] = t3-t2
-let steps[3] = t4-t3
-let steps[4] = t5-t4
-let steps[5] = t6-t5
-let steps[6] = t7-t6
-let steps[7] = t8-t7
-let steps[8] = t9-t8
-let steps[9] = t_next-t9
-let step_spread_pct = 100*(vecmax(steps)-vecmin(steps))/mean(steps)
-
-* Check that n0 moves first on release and the others follow in turn
-let r0 = -1
-let r1 = -1
-let r2 = -1
-let r3 = -1
-let r4 = -1
-meas tran r0 when v(ring_clk)=$&th rise=1
-meas tran r1 when v(tap1)=$&th fall=1
-meas tran r2 when v(tap2)=$&th rise=1
-meas tran r3 when v(tap3)=$&th fall=1
-meas tran r4 when v(tap4)=$&th rise=1
-let first_ok = (r0 gt t_open)*(r1 gt r0)*(r2 gt r1)*(r3 gt r2)*(r4 gt r3)
-let order_ok = (vecmin(steps) gt 0)*(t1 gt 0)*(t6 gt 0)*f8_ok*first_ok
+.include $ROOT/benches/ring_steps.sp
+let order_ok = order_ok*f8_ok
 
 * Count edges in the window and after it
 let hi = v(ring_clk) gt th
