@@ -1,10 +1,10 @@
 Vettle ring matching bench
 
 * Window timing
-* The window opens 1 us after arm, as in ring.sp, once the bias lines have
-* settled, and lasts long enough for three periods of the slowest sample.
-.param tw = 100n
-.param topen = 1.2u
+* The window lasts for the third rise of ring_clk at about 40 MHz. The ring
+* costs nearly all of the run's time, and only while the window is open.
+.param tw = 60n
+.param topen = 3u
 .param tclose = {topen+tw}
 .param tfree = {tclose+100n}
 .param k3 = 1 k2 = 0 k1 = 0 k0 = 0
@@ -14,7 +14,14 @@ Vettle ring matching bench
 .control
 set num_threads=1
 save ring_clk tap1 tap2 tap3 tap4 cmp_n vddd_src
-tran 0.5n 1310n
+
+* Start from zero with rst high
+* The operating point failed in 2 of 40 mismatch samples at slow, with gmin and
+* source stepping, so the run starts from zero and rst holds the ring at rest for
+* the first 100 ns. ib_ring and the bias lines then need about 3 us: with the
+* window at 1.2 us the nominal ring ran at 47.0 MHz at slow against 59.3 MHz from
+* the operating point, and at 3 us at 59.2 MHz.
+tran 0.1n 3080n 0 20n uic
 
 * Find the window's start
 let th = 0.5*v(vddd_src)[0]

@@ -194,9 +194,9 @@ XMc3 fb3 ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.
 * head leg, live while bias_on
 XMbs vbp bias_on fb vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, its source sits near 0.4 V
 XHps hr vss vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u ; replica of the stage's pull-up path
-XHpi hs vss hr vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XHbp hs vbp hr vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHpc vbp vbp hs vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XHpi hs vss hr vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, so that it drops what a stage's input switch drops mid-swing
+XHbp hs vbp hr vdd sg13_lv_pmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHpc vbp vbp hs vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the stage source, which it must match
 XMpu vbp bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the stage sources off between windows
 XCp vbp vdd cap_cmim w=12u l=12u ; about 0.2 pF, holds vbp while the five stage sources switch
 
@@ -216,11 +216,11 @@ XMu3 fd trim3 fd3 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u p
 XMv3 fd3 ib_ring vss vss sg13_lv_nmos w=1.2u l=8u ng=8 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMds vpm bias_on fd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpm vpm vpm vdd vdd sg13_lv_pmos w=10u l=1u ng=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; near weak inversion, so that the copy stays saturated above vbn at slow
-XMpn vbn vpm vdd vdd sg13_lv_pmos w=11u l=1u ng=22 as=3.74p ad=3.74p ps=22.68u pd=22.68u ; 22 fingers against 20, a 10 % stronger pull-down gives the best law at slow
+XMpn vbn vpm vdd vdd sg13_lv_pmos w=12u l=1u ng=24 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 24 fingers against 20 even the rising and falling steps at typ and slow
 XMpv vpm bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the copy off between windows, with no switch in its drain
-XNnc vbn vbn ns vss sg13_lv_nmos w=0.16u l=0.13u as=0.0544p ad=0.0544p ps=1u pd=1u ; replica of the stage's pull-down path
-XNbn ns vbn nr vss sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XNni ns vdd nr vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XNnc vbn vbn ns vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; replica of the stage's pull-down path, the stage source, which it must match
+XNbn ns vbn nr vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNni ns vdd nr vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow, as the head replica's
 XNns nr vdd vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMpd vbn bias_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCn vbn vss cap_cmim w=12u l=12u
@@ -253,12 +253,12 @@ XWvpm vpm vss cparasitic c=2.5f
 * pull-up path
 XMps hr runb vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u ; wide, because only the gate line and not the ring carries its gate
 XMpi hs in hr vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; about four times the source's strength, and the previous node's main load
-XMbp hs vbp hr vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; bleed, sized with the source for the best law at slow
-XMpc out vbp hs vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; small, because its channel charge does not scale with the current
+XMbp hs vbp hr vdd sg13_lv_pmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bleed, sized with the source for the law at slow, and kept weak because it fights the opposite edge and so magnifies the sources' mismatch
+XMpc out vbp hs vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.3 um2 for about 3 % current sigma at slow and -40 C, at the least overdrive that leaves vbp room for the bank
 
 * pull-down path
-XMnc out vbn fs vss sg13_lv_nmos w=0.16u l=0.13u as=0.0544p ad=0.0544p ps=1u pd=1u ; 0.13 um, whose halo threshold keeps a frozen high node from leaking away at ff and 85 C
-XMbn fs vbn fr vss sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMnc out vbn fs vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3 um2 for about 5 % current sigma at slow and -40 C, no larger, because its channel charge does not scale with the current
+XMbn fs vbn fr vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bleed, as the PMOS one
 XMni fs in fr vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMns fr run vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
