@@ -103,7 +103,7 @@ The subcircuits are ``ring_gate`` (window gate, bias enable and output hold), ``
      - out
      - squared ``n1`` to ``n4``, high when the node is high
 
-You can check the ring with the ring bench, which holds it at its bias point behind kit cells and prints the frequency at trims 0000, 1000 and 1111, the law exponent ln(f15/f0)/ln(1.625), the ten tap steps of one period, the frozen levels and their drift over 1 us, and the supply current. The table gives the figures of the ring bench on the schematic, with the wire loads of the ring's floorplan (``signoff sim signoff/vettle.toml ring --corner C`` on 8e78cdd).
+You can check the ring with the ring bench, which holds it at its bias point behind kit cells and prints the frequency at trims 0000, 1000 and 1111, the law exponent ln(f15/f0)/ln(1.625), the ten tap steps of one period, the frozen levels and their drift over 1 us, and the supply current. The table gives the figures of the ring bench on the schematic, with the wire loads of the ring's floorplan and the sources sized for matching (``signoff sim signoff/vettle.toml ring --corner C`` on a380e12).
 
 .. list-table:: Ring bench, schematic
    :header-rows: 1
@@ -114,35 +114,37 @@ You can check the ring with the ring bench, which holds it at its bias point beh
      - fast
      - ss_bcs_lowv_hot
    * - f at trim 0000, 1000, 1111 (MHz)
-     - 67.5, 90.5, 110.2
-     - 44.3, 58.2, 70.1
-     - 102.2, 136.2, 165.7
-     - 103.5, 130.6, 150.3
+     - 65.4, 87.1, 105.8
+     - 45.5, 59.4, 71.4
+     - 92.1, 123.5, 150.2
+     - 93.8, 111.7, 122.7
    * - law exponent (at least 0.9)
-     - 1.008
-     - 0.946
-     - 0.995
-     - 0.770
+     - 0.992
+     - 0.928
+     - 1.009
+     - 0.554
    * - mean stage delay (ns)
-     - 1.105
-     - 1.718
-     - 0.734
-     - 0.766
+     - 1.148
+     - 1.683
+     - 0.810
+     - 0.896
    * - spread of the ten tap steps, (max - min)/mean
-     - 21.3 %
-     - 35.7 %
-     - 47.5 %
-     - 39.6 %
+     - 9.2 %
+     - 30.8 %
+     - 35.5 %
+     - 12.7 %
    * - current armed, running, frozen (uA)
-     - 25.2, 60.2, 0.006
-     - 15.2, 35.4, 0.002
-     - 42.8, 108.5, 0.18
-     - 32.7, 70.1, 0.005
+     - 25.9, 62.8, 0.006
+     - 15.8, 37.4, 0.002
+     - 43.9, 114.0, 2.55
+     - 32.0, 71.2, 0.010
    * - worst frozen node drift in 1 us (mV)
-     - 42
-     - 15
-     - 96
-     - 31
+     - 81
+     - 13
+     - 287
+     - 121
+
+The ring match bench runs the same ring with the kit's mismatch on, 40 fixed-seed samples at slow and at typ, and times one period of tap steps at trim 4'b1000 (figures in the README).
 
 The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode, with windows in quarter-LSB steps over two ring periods. Its figures are in the README.
 
@@ -231,6 +233,27 @@ Wire loads slowed the ring
 
 Flags of an earlier run were lost
    The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
+
+Stage sources did not match
+   The stage sources (0.16/0.13 um NMOS, 0.4/0.2 um PMOS) and their replicas ran near weak inversion, and the kit's mismatch gave a source against its replica a current sigma of 39 % (NMOS) and 6 % (PMOS) at typ, 42 to 50 % and 8 to 10 % at slow (a DC deck of 40 to 100 mirror pairs at the stage's current, scratch, not kept). In four samples of the ring bench the tap steps spread 75 to 232 % at typ, and one sample at slow ran at 38.5 MHz against 58.2. The sources and replicas are now 0.3/1 um NMOS and 0.6/0.5 um PMOS (pair sigma 7.3 % and 4.4 % at slow), with weaker bleeds, replica input switches of 0.4 and 0.5 um and a foot mirror of 24 fingers. The ring match bench (``signoff sim signoff/vettle.toml ring_match --corner C``, 40 samples, on a380e12) gives every step within 0.5 to 1.5 of its sample's mean in 39 of 40 samples at slow (narrowest 0.47) and 40 of 40 at typ (0.76 to 1.26), with a sigma of f_ring of 2.2 % and 1.7 %. Four attempts came first, all on the ring bench, schematic, on scratch copies of the ring of 677af1b (law exponent at typ, slow and fast 1.008, 0.946 and 0.995 before).
+
+First attempt, sources of 1 um2
+   NMOS sources of 0.6/2 um and PMOS of 1/1 um, with their replicas and bleeds at the same share of their strength, gave 61.9 MHz and a law of 0.779 at typ and 0.774 at slow. The NMOS alone gave 0.841 at typ and the PMOS alone 0.926. A source's channel charge does not scale with the current ("Source node collapsed while its switch was off"), and at 1 um2 it sets a large share of a stage delay.
+
+Second attempt, sources of 0.3 to 0.5 um2
+   0.5/1 um NMOS and 0.6/0.5 um PMOS gave a law of 0.908 at typ and 0.835 at slow. Stronger bleeds raised it (0.3/1 um: 0.949 and 0.871, 0.5/1 um: 0.974 and 0.894), because they hold the source node nearer its running level, but slowed the ring to 47 MHz at slow and spread the steps 62 %.
+
+Third attempt, NMOS sources in strong inversion
+   For a given current sigma, a source at higher overdrive needs less area and holds less channel charge. 0.15/1.5 um NMOS sources with bleeds of 0.15/2 um reached 0.912 at slow, but at fast they need 1.15 V of gate, the foot mirror leaves saturation, and the law fell to 0.61 with steps spread 152 %. 0.15/0.7 um with a 0.4/0.4 um PMOS gave 0.890 at slow.
+
+Fourth attempt, 0.3/1 um NMOS with strong bleeds
+   With bleeds of 0.3/1.4 um (NMOS) and 0.3/0.6 um (PMOS) and a reference of seven units the law was 0.984, 0.906 and 1.002, but at slow 2 of the 38 samples that ran (ring match bench, window 1.2 us after arm, two more stopped at the operating point) had a step below 0.5 of their mean, and the rising steps against the falling ones spread with a sigma of 28 %. A bleed fights the opposite edge with a current set by the same bias line, so it magnifies a replica's mismatch: 10 mV in series with the foot replica moved the ratio of rising to falling steps by 36 %. Narrow replica input switches (0.4 and 0.5 um), which let the replicas drop what a stage switch drops mid-swing ("Second attempt, narrow replica input switches" under the law), gave back enough law for bleeds of 0.3/2 um and 0.3/0.8 um, and the 24-finger foot mirror evens the rising and falling steps at typ and slow.
+
+What the matched sources cost
+   Against the ring of 677af1b, the law at the hot crossing fell from 0.770 to 0.554, and f_ring there from 130.6 to 111.7 MHz, because the 0.6/0.5 um PMOS source needs about 40 mV more gate and ``vbp`` leaves the head bank less headroom. At fast a frozen node steps by up to 287 mV as the sources are cut (their channel charge), against 96 mV before, and relaxes within about 300 ns; the buffers are held before the cut, so the taps move under 20 mV and no late edge is counted, but the ring bench's own frozen flag reads 0 there. The frozen ring also draws 2.55 uA at fast against 0.18 uA, averaged over the microsecond after the cut. A 0.8/0.4 um PMOS source (same W/L as before) gave 0.693 and 124.6 MHz at the hot crossing, with the falling steps 1.35 and the rising ones 0.64 of the mean (ring bench, scratch copy of a380e12), and was not kept.
+
+Operating point failed in two mismatch samples
+   The ring match bench's operating point failed at slow in 2 of 40 samples, even with gmin and source stepping. The bench now starts from zero (``uic``) with ``rst`` high. With the window 1.2 us after the start the nominal ring ran at 47.0 MHz at slow, because ``ib_ring`` and the bias lines had not settled, against 59.3 MHz from the operating point. With the window at 3 us it runs at 59.2 MHz.
 
 Testbenches and logic
 ---------------------
