@@ -1,9 +1,9 @@
 Vettle ring matching bench
 
 * Window timing
-* The window lasts for the third rise of ring_clk at about 40 MHz. The ring
+* The window lasts for the third rise of ring_clk at about 45 MHz. The ring
 * costs nearly all of the run's time, and only while the window is open.
-.param tw = 60n
+.param tw = 50n
 .param topen = 3u
 .param tclose = {topen+tw}
 .param tfree = {tclose+100n}
@@ -21,7 +21,7 @@ save ring_clk tap1 tap2 tap3 tap4 cmp_n vddd_src
 * the first 100 ns. ib_ring and the bias lines then need about 3 us: with the
 * window at 1.2 us the nominal ring ran at 47.0 MHz at slow against 59.3 MHz from
 * the operating point, and at 3 us at 59.2 MHz.
-tran 0.1n 3080n 0 20n uic
+tran 0.1n 3070n 0 20n uic
 
 * Find the window's start
 let th = 0.5*v(vddd_src)[0]
