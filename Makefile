@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/vettle_core.gds
 SHELL := /bin/bash
 
-.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins ring-codes-windows test unit signoff pending clean
+.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins ring-codes-windows ring-codes-trims test unit signoff pending clean
 
 all: rtl synth gds
 
@@ -66,6 +66,11 @@ ring-bins:
 # Window drivers of the ring codes bench, committed with their generator
 ring-codes-windows:
 	$(PYTHON) scripts/ring_codes_windows.py
+
+# Ring codes bench at trims 4'b0000 and 4'b1111, one run after another, recorded in doc/ring_codes_trims.rst
+TRIM_CORNERS ?= typ slow fast ss_bcs_lowv_hot
+ring-codes-trims: all
+	$(PYTHON) scripts/ring_codes_trims.py --corners $(TRIM_CORNERS)
 
 # Tests and sign-off
 test: all unit signoff

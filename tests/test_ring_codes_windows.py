@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "ring_codes_windows.py"
 COMMITTED = ROOT / "benches" / "ring_codes_windows.sp"
-SOURCES = ("Vcmpn", "Vcmpp", "Vstrobe")
+SOURCES = ("Vcmpn", "Vcmpp", "Vstrobe", "Varm_free", "Vrst_free")
+SLOTS = 29
 
 
 def generate(folder, *options):
@@ -50,15 +51,42 @@ def test_committed_include_matches_the_generator(tmp_path):
         f"{COMMITTED.relative_to(ROOT)} differs from the generator's output; run make ring-codes-windows")
 
 
+def slot_references(line):
+    """Slot numbers of the time functions in one row, and the window parameters it names."""
+    slots = [int(k) for k in re.findall(r"\bt[npars]\((\d+)", line)]
+    windows = [int(k) for k in re.findall(r"\bwin_(\d+)\b", line)]
+    return slots, windows
+
+
+def window_params(text):
+    """Every window parameter set by a .param line, with its value."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param "):
+            for name, value in re.findall(r"\b(win_\d+) = (\S+)", line):
+                found[name] = value
+    return found
+
+
 def test_committed_include_has_a_row_per_slot():
     text = committed()
-    assert re.search(r"^\.param window_rows = 97$", text, re.M), "no .param window_rows = 97"
+    assert re.search(rf"^\.param window_rows = {SLOTS}$", text, re.M), f"no .param window_rows = {SLOTS}"
     assert re.search(r"^\.csparam window_rows = \{window_rows\}$", text, re.M), "no .csparam window_rows"
     for source in SOURCES:
         found = rows(text, source)
-        assert len(found) == 97, f"{source} has {len(found)} rows, not 97"
+        assert len(found) == SLOTS, f"{source} has {len(found)} rows, not {SLOTS}"
         for k, line in enumerate(found):
-            assert f"({k})" in line and line.count(f"({k})") == 4, f"{source} row {k} is not for slot {k}"
+            slots, windows = slot_references(line)
+            assert len(slots) == 4 and set(slots) == {k}, f"{source} row {k} is not for slot {k}"
+            if source == "Vcmpp":
+                assert windows == [k] * 4, f"Vcmpp row {k} does not close on win_{k}"
+            else:
+                assert not windows, f"{source} row {k} names a window parameter"
+
+
+def test_committed_include_sets_every_window_to_zero():
+    params = window_params(committed())
+    assert params == {f"win_{k}": "0" for k in range(SLOTS)}, "the window parameters are not win_0 to win_28 at 0"
 
 
 def test_committed_include_says_it_is_generated():
@@ -72,6 +100,7 @@ def test_committed_include_says_it_is_generated():
 def test_slot_count_sets_the_rows(tmp_path):
     text = generate(tmp_path, "--slots", "5")
     assert ".param window_rows = 5\n" in text
+    assert sorted(window_params(text)) == sorted(f"win_{k}" for k in range(5))
     for source in SOURCES:
         assert len(rows(text, source)) == 5
 
