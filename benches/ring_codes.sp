@@ -52,9 +52,9 @@ Vettle ring readout, code against set windows
 .param ncoarse = 29
 
 * Release of the runs without the logic
-* arm falls and rst rises 300 ns after the window opens, where the logic's code
-* is out about 0.45 us after the window closes.
-.param tread = 300n
+* arm falls and rst rises as the comparators fall, thigh after the window opens,
+* where the logic releases the ring about 0.45 us after the window closes.
+.param tread = {thigh}
 
 * Largest step
 * Steps are set by the truncation error wherever the ring or a cell moves; the
@@ -88,10 +88,12 @@ Vettle ring readout, code against set windows
 .include $ROOT/benches/ring_codes_windows.sp
 
 * Drivers
-* The runs without the logic take arm and rst from the include, as the logic
-* drives them, and the trim from the deck. Only the last run has the logic,
-* because Icarus runs once in an ngspice process and cannot start again after a
-* reset.
+* The runs without the logic take arm and rst from the include and the trim from
+* the deck. rst falls with arm, a clk cycle later than the logic drops it, and
+* both return as the comparators fall, because edges that coincide cost the
+* solver one burst of short steps in place of two (about 70 time points a slot
+* at typ). Only the last run has the logic, because Icarus runs once in an
+* ngspice process and cannot start again after a reset.
 .param logic = 0
 .if (logic == 0)
 Vtie_rst rst_free rst_s 0

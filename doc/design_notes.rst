@@ -144,7 +144,7 @@ You can check the ring with the ring bench, which holds it at its bias point beh
      - 96
      - 31
 
-The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode, with windows in quarter-LSB steps over two ring periods. Its figures are in the README.
+The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode. Runs of the ring without the logic find where code -1 and codes 1 to 11 begin, first in half-LSB steps and then by halving each bracket three times, and the logic then converts one window either side of each boundary, 7/64 of an LSB apart. The figures come from that conversion run alone and are in the README. ``make ring-codes-trims`` runs the bench at trims 4'b0000 and 4'b1111, one corner after another, and writes the record "Ring codes at the trim extremes".
 
 Note that the legs draw their current from ``arm`` until the ring is cut, about 25 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
 
@@ -341,7 +341,7 @@ Sixth attempt, pull-up stacks held after the pull-down stacks
    The trigger's pull-up stacks (``hold``) were cut one gate before its pull-down stacks (``sense``), so a falling stage node had to be read one gate delay earlier than a rising one, and that gate delay is a large share of a stage delay at the hot crossing. ``hold`` now follows ``sense`` by one gate (two inverters after the NAND4 that ``sense`` inverts). With the ring of the latency work below and its wire loads, a scratch deck of the ring fixture with windows in eighth-LSB steps, decoded as the logic does (not kept), gave odd and even codes of 1.12 and 1.00 LSB at typ, 0.87 and 1.12 at slow, 1.38 and 0.75 at fast and 1.25 and 0.75 at the hot crossing, against 1.25 and 0.79 at typ and 1.5 and 0.5 at the hot crossing before. The ring codes bench gives the figures of record (README).
 
 Icarus ran once in an ngspice process
-   After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench measures the LSB in a first run without the logic (``.if (logic == 0)``, the fixture's controls) and brings the logic in for its one conversion run.
+   After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench makes its runs without the logic first (``.if (logic == 0)``, with arm and rst driven as the logic drives them) and brings the logic in for its one conversion run.
 
 d_cosim held the logic's outputs at 0 through the operating point
    With ``rst`` and ``arm`` low the ring's nodes floated and the operating point failed at slow. The ring codes bench's conversion run starts with ``uic`` and a 2 us lead-in, and ``rst`` rises as soon as the logic runs.

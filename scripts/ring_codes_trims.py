@@ -106,7 +106,7 @@ def render(runs, commit, dirty, corners_not_run):
         "logic's decode (the RTL in Icarus). Here it runs at trim 4'b0000 and 4'b1111, where the ring's "
         "leg current is 0.75 and 1.22 of its untrimmed value, so the LSB moves with the trim while the "
         "gate delays of the open and close paths do not. Each run converts two windows around each "
-        "boundary, an eighth of an LSB apart, and the rows are judged as in the sign-off at trim "
+        "boundary, 7/64 of an LSB apart, and the rows are judged as in the sign-off at trim "
         f"4'b1000. The runs were made one after another on the tree {tree}, each with",
         "",
         "    " + shown(command("CORNER", "TRIM", FOLDER / "CORNER_trimTRIM")),

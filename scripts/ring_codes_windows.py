@@ -63,9 +63,8 @@ def arm_row(k):
 
 
 def reset_row(k):
-    """rst low from one clk cycle before ta(k) to tr(k), as the logic drives it."""
-    t = f"ta({k})-tclk"
-    return f"{{{t}}} {{vdd}} {{{t}+0.2n}} 0 {{tr({k})}} 0 {{tr({k})+0.2n}} {{vdd}}"
+    """rst low from ta(k) to tr(k), with arm."""
+    return f"{{ta({k})}} {{vdd}} {{ta({k})+0.2n}} 0 {{tr({k})}} 0 {{tr({k})+0.2n}} {{vdd}}"
 
 
 def strobe_row(k):
