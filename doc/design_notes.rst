@@ -146,6 +146,8 @@ You can check the ring with the ring bench, which holds it at its bias point beh
 
 The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode. Runs of the ring without the logic find where code -1 and codes 1 to 11 begin, first in half-LSB steps and then by halving each bracket three times, and the logic then converts one window either side of each boundary, 7/64 of an LSB apart. The figures come from that conversion run alone and are in the README. ``make ring-codes-trims`` runs the bench at trims 4'b0000 and 4'b1111, one corner after another, and writes the record "Ring codes at the trim extremes".
 
+The design review expected the trim extremes to come closest to the ring codes rows at two crossings. There the bench read code 0 1.437 LSB wide at ff MOS, wcs rhigh, 1.08 V and -40 C with trim 4'b0000 (code 1 at 0.719 LSB, widths 0.81 to 1.19 LSB, an LSB of 2.381 ns), and code 1 at 0.407 LSB and code -1 at 0.345 LSB at ss MOS, bcs rhigh, 1.32 V and 85 C with trim 4'b1111 (widths 0.69 to 1.37 LSB, an LSB of 0.575 ns). Every row holds at both, code 0 by 0.06 LSB (``signoff sim`` on 313bb57 with each crossing added to a copy of the configuration as a corner).
+
 Note that the legs draw their current from ``arm`` until the ring is cut, about 25 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
 
 Stage gates loaded the reference diode
