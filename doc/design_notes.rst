@@ -146,7 +146,9 @@ You can check the ring with the ring bench, which holds it at its bias point beh
 
 The ring match bench runs the same ring with the kit's mismatch on, 40 fixed-seed samples at slow and at typ, and times one period of tap steps at trim 4'b1000 (figures in the README).
 
-The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode, with windows in quarter-LSB steps over two ring periods. Its figures are in the README.
+The ring codes bench measures the readout itself, through the ring, its gate and the logic's decode. Runs of the ring without the logic find where code -1 and codes 1 to 11 begin, first in half-LSB steps and then by halving each bracket three times, and the logic then converts one window either side of each boundary, 7/64 of an LSB apart. The figures come from that conversion run alone and are in the README. ``make ring-codes-trims`` runs the bench at trims 4'b0000 and 4'b1111, one corner after another, and writes the record "Ring codes at the trim extremes".
+
+The design review expected the trim extremes to come closest to the ring codes rows at two crossings. There the bench read code 0 1.437 LSB wide at ff MOS, wcs rhigh, 1.08 V and -40 C with trim 4'b0000 (code 1 at 0.719 LSB, widths 0.81 to 1.19 LSB, an LSB of 2.381 ns), and code 1 at 0.407 LSB and code -1 at 0.345 LSB at ss MOS, bcs rhigh, 1.32 V and 85 C with trim 4'b1111 (widths 0.69 to 1.37 LSB, an LSB of 0.575 ns). Every row holds at both, code 0 by 0.06 LSB (``signoff sim`` on 313bb57 with each crossing added to a copy of the configuration as a corner).
 
 Note that the legs draw their current from ``arm`` until the ring is cut, about 25 uA at typical, so the ring costs a few uW on average at 125 kS/s rather than the fraction of a uW of a ring that runs only inside the window.
 
@@ -270,6 +272,9 @@ Comparisons in the control language read as redirects
 The kit defines ``max`` and ``min`` as two-argument functions
    ``max(vector)`` in a ``.control`` section failed with "the user-defined function max has 2 args", because the model files define their own ``max`` and ``min``. The benches use ``vecmax`` and ``vecmin``.
 
+A plot name held in a variable was read as part of it
+   ``let x = $name.vector`` failed with "no such variable", because the control language reads ``name.vector`` as the variable's name. The ring codes bench writes ``{$name}.vector``.
+
 Synthesis merged ``start`` and ``arm``
    Yosys found the two registers equal and wrote ``assign start = arm``, which a SPICE subcircuit cannot express between two ports. The synthesis script inserts a kit buffer on every such alias (``insbuf``), and the converter refuses any ``assign`` left over.
 
@@ -364,7 +369,7 @@ Sixth attempt, pull-up stacks held after the pull-down stacks
    The trigger's pull-up stacks (``hold``) were cut one gate before its pull-down stacks (``sense``), so a falling stage node had to be read one gate delay earlier than a rising one, and that gate delay is a large share of a stage delay at the hot crossing. ``hold`` now follows ``sense`` by one gate (two inverters after the NAND4 that ``sense`` inverts). With the ring of the latency work below and its wire loads, a scratch deck of the ring fixture with windows in eighth-LSB steps, decoded as the logic does (not kept), gave odd and even codes of 1.12 and 1.00 LSB at typ, 0.87 and 1.12 at slow, 1.38 and 0.75 at fast and 1.25 and 0.75 at the hot crossing, against 1.25 and 0.79 at typ and 1.5 and 0.5 at the hot crossing before. The ring codes bench gives the figures of record (README).
 
 Icarus ran once in an ngspice process
-   After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench measures the LSB in a first run without the logic (``.if (logic == 0)``, the fixture's controls) and brings the logic in for its one conversion run.
+   After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench makes its runs without the logic first (``.if (logic == 0)``, with arm and rst driven as the logic drives them) and brings the logic in for its one conversion run.
 
 d_cosim held the logic's outputs at 0 through the operating point
    With ``rst`` and ``arm`` low the ring's nodes floated and the operating point failed at slow. The ring codes bench's conversion run starts with ``uic`` and a 2 us lead-in, and ``rst`` rises as soon as the logic runs.
@@ -374,6 +379,15 @@ Periodic comparator pulses stopped the ring codes bench
 
 Window times from meas were 0.09 LSB coarse
    ``meas`` prints 7 digits, 100 ps at 340 us, so the set windows first came out with a sawtooth error of up to 0.07 LSB. The bench finds each comparator edge in the saved vectors and interpolates, and its windows match the set ones within 0.003 LSB.
+
+Quarter-LSB steps left the widest code at its limit
+   The ring codes bench converted 97 windows in quarter-LSB steps from -4 to +20 LSB, so each width was known only to a quarter of an LSB either way, and at fast code 1 read 1.50 LSB against the limit of 1.5 (``signoff sim`` on 677af1b). The bench now finds the boundaries that its rows read without the logic and converts two windows around each with it. On 313bb57 the widest code at fast is code 3 at 1.313 LSB (code 1 at 1.311) and the narrowest 0.750, and at typ they are 1.125 and 0.875 where the quarter steps read 1.25 and 0.75. Each boundary lies between two conversions 0.11 LSB apart.
+
+The ring codes bench paid for conversions, not for window length
+   A slot without the logic took about 660 time points at typ with a 5 LSB window, of which about 290 fell in the 60 ns around the window and about 370 on the edges of rst, arm and the comparators, while each LSB of window added only about 25. A slot with the logic took about 1,000. The cost therefore follows the number of windows. Releasing the ring together with the comparators' fall, and dropping rst together with arm, saved about 70 points a slot. The bench now converts 24 windows with the logic after 65 without it, in place of 97 with it, and took 64,183 time points and 12.0 CPU minutes at typ and 63,265 points and 9.8 minutes at fast on 313bb57, against 100,668 points and 20.0 minutes and 99,687 points and 19.2 minutes on 677af1b (``signoff sim`` on one machine, whose load varied between the runs, so the points are the steadier measure).
+
+KLU failed the ring codes bench's operating point
+   With ``.options klu`` the first run stopped at typ with "Transient op failed, timestep too small" (a copy of signoff's deck on the tree that became db59946), so the bench keeps ngspice's default solver.
 
 Transfer deck lost 5 fF in the split
    Moving the one-LSB conversions into the phases bench also took out the 5 fF step that sat on inp until them, so the transfer bench at ss MOS, bcs rhigh, 1.08 V, 85 C read -51 to 27 (an offset of 11 codes) and missed ``codes_typical``, ``sign`` and ``full_scale_low``. C_p now starts at 262 fF as the deck's comment says.
