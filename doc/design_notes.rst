@@ -358,7 +358,7 @@ Window times from meas were 0.09 LSB coarse
    ``meas`` prints 7 digits, 100 ps at 340 us, so the set windows first came out with a sawtooth error of up to 0.07 LSB. The bench finds each comparator edge in the saved vectors and interpolates, and its windows match the set ones within 0.003 LSB.
 
 Quarter-LSB steps left the widest code at its limit
-   The ring codes bench converted 97 windows in quarter-LSB steps from -4 to +20 LSB, so each width was known only to a quarter of an LSB either way, and at fast code 1 read 1.50 LSB against the limit of 1.5 (``signoff sim`` on 677af1b). The bench now finds the boundaries that its rows read without the logic and converts two windows around each with it. On 313bb57 the widest code at fast is code 3 at 1.313 LSB (code 1 at 1.311) and the narrowest 0.750, and at typ they are 1.125 and 0.875 where the quarter steps read 1.25 and 0.75. Each boundary lies between two conversions 0.11 LSB apart.
+   The ring codes bench converted 97 windows in quarter-LSB steps from -4 to +20 LSB, so each width was known only to a quarter of an LSB either way, and at fast code 1 read 1.50 LSB against the limit of 1.5 (``signoff sim`` on 677af1b). The bench now finds the boundaries that its rows read without the logic and converts two windows around each with it. On 313bb57 the widest code at fast is code 3 at 1.313 LSB (code 1 at 1.311) and the narrowest 0.750, and at typ they are 1.125 and 0.875 where the quarter steps read 1.25 and 0.75 (1.187 and 0.813 at slow, 1.251 and 0.810 at ``ss_bcs_lowv_hot``). Each boundary lies between two conversions 0.11 LSB apart.
 
 The ring codes bench paid for conversions, not for window length
    A slot without the logic took about 660 time points at typ with a 5 LSB window, of which about 290 fell in the 60 ns around the window and about 370 on the edges of rst, arm and the comparators, while each LSB of window added only about 25. A slot with the logic took about 1,000. The cost therefore follows the number of windows. Releasing the ring together with the comparators' fall, and dropping rst together with arm, saved about 70 points a slot. The bench now converts 24 windows with the logic after 65 without it, in place of 97 with it, and took 64,183 time points and 12.0 CPU minutes at typ and 63,265 points and 9.8 minutes at fast on 313bb57, against 100,668 points and 20.0 minutes and 99,687 points and 19.2 minutes on 677af1b (``signoff sim`` on one machine, whose load varied between the runs, so the points are the steadier measure).
