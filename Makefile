@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/vettle_core.gds
 SHELL := /bin/bash
 
-.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins ring-codes-windows test unit signoff pending clean
+.PHONY: all rtl synth gds layout-png sweep sweep-coarse sweep-fine crossings ring-bins ring-codes-windows runts-all test unit signoff pending clean
 
 all: rtl synth gds
 
@@ -62,6 +62,21 @@ ring-bins:
 	set -o pipefail; for corner in $(RING_CORNERS); do \
 	  signoff sim build/ring_bins.toml ring_bins --corner $$corner -j 1 --out build/ring_bins/$$corner | tee build/ring_bins/$$corner.log || exit 1; \
 	done
+
+# Runts bench at every corner, one after another, recorded in doc/runts.rst
+# Each corner's CPU time is kept beside its log as wall, user and system seconds.
+RUNTS_CORNERS ?= typ slow fast ss_bcs_lowv_hot
+runts-all: all
+	mkdir -p build/runts
+	@status=0; for corner in $(RUNTS_CORNERS); do \
+	  echo "runts: $$corner"; \
+	  rm -rf build/runts/$$corner; \
+	  { TIMEFORMAT='%R %U %S'; time signoff sim $(CONFIG) runts --corner $$corner -j 1 --out build/runts/$$corner \
+	    > build/runts/$$corner.log 2>&1 || status=1; } 2> build/runts/$$corner.cpu; \
+	  tail -n 3 build/runts/$$corner.log; \
+	done; \
+	$(PYTHON) scripts/runts_record.py build/runts $(RUNTS_CORNERS) || status=1; \
+	exit $$status
 
 # Window drivers of the ring codes bench, committed with their generator
 ring-codes-windows:

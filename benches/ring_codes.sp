@@ -74,34 +74,11 @@ Vettle ring readout, code against set windows
 .if (logic == 0)
 .include $ROOT/benches/ring_controls.sp
 .else
-.include $ROOT/benches/logic_cosim.sp
-
-* Window drivers and strobes
-* The include holds one row per slot k at these times, written by
-* scripts/ring_codes_windows.py (make ring-codes-windows).
+* Window times of slot k, for the window drivers in the logic's include
 .func tn(k) {tarm+twait+k*tslot}
 .func tp(k) {tarm+twait+w0+k*(tslot+dw)}
 .func ts(k) {tstrobe+k*tslot}
-.include $ROOT/benches/ring_codes_windows.sp
-
-* Clock, reset, range and trim 4'b1000 on the logic's pins
-* clk is a triangle that rises through mid-supply a quarter into each cycle.
-Vclk clk 0 pwl(0 0 {tclk/2} {vdd} {tclk} 0) r=0
-Vrst_n rst_n 0 pwl(0 0 100n 0 110n {vdd})
-Vrange range 0 0
-Vtrim_3 trim_3 0 {vdd}
-Vtrim_2 trim_2 0 0
-Vtrim_1 trim_1 0 0
-Vtrim_0 trim_0 0 0
-
-* Logic, its outputs on the nodes that the fixture's cells take to the ring
-* The comparators reach the logic through kit cells as in the channel, and
-* ring_clk and the taps through the fixture's load cells.
-xlogic clk strobe rst_n range trim_3 trim_2 trim_1 trim_0 l_cmp_p l_cmp_n clk_out
-+ tap1_out tap2_out tap3_out tap4_out code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 valid overflow
-+ start rst_s arm_s range_q t3_s t2_s t1_s t0_s vddd 0 vettle_logic
-xin_cmp_p l_cmp_p cmp_p vlog 0 sg13g2_buf_1
-xin_cmp_n l_cmp_n cmp_n vlog 0 sg13g2_buf_1
+.include $ROOT/benches/ring_logic.sp
 .endif
 
 .control
