@@ -14,20 +14,23 @@ XS3 n2 n3 vbp vbn run runb rest_n vssd vddd vssd ring_stage
 XS4 n3 n4 vbp vbn run runb vddd rest vddd vssd ring_stage
 
 * square every stage node with the same buffer
-XB0 n0 ring_clk hold sense rst_n vssd vddd vssd ring_buffer
-XB1 n1 tap1 hold sense vddd rst vddd vssd ring_buffer
-XB2 n2 tap2 hold sense rst_n vssd vddd vssd ring_buffer
-XB3 n3 tap3 hold sense vddd rst vddd vssd ring_buffer
-XB4 n4 tap4 hold sense rst_n vssd vddd vssd ring_buffer
+* read0 to read4 are the buffers' own nodes, which nothing outside them loads.
+XB0 n0 ring_clk read0 hold sense rst_n vssd vddd vssd ring_buffer
+XB1 n1 tap1 read1 hold sense vddd rst vddd vssd ring_buffer
+XB2 n2 tap2 read2 hold sense rst_n vssd vddd vssd ring_buffer
+XB3 n3 tap3 read3 hold sense vddd rst vddd vssd ring_buffer
+XB4 n4 tap4 read4 hold sense rst_n vssd vddd vssd ring_buffer
 
 * replica of the first transition, started when both comparators have fired
 * It is S0 leaving rest with its buffer, on a node without the next stage's input
 * and n0's wire, so done rises about half a stage delay before ring_clk would
 * after the same start. The ring is cut on done, so code 1 begins half a stage
 * delay into the window at every corner, where the gate delays of the open and
-* close paths cancel.
+* close paths cancel. done is the replica buffer's read inverter, ahead of its
+* output stage, so the close path holds the same single inverter after the
+* trigger that it held before the buffers had a second Schmitt stage.
 XSr vssd rep vbp vbn rep_run rep_runb vddd rep_runb vddd vssd ring_stage
-XBr rep done vssd vddd vddd vssd vddd vssd ring_buffer
+XBr rep rep_out done vssd vddd vddd vssd vddd vssd ring_buffer
 
 * floorplan and wire loads
 *   gate  replica  S0  S4  S1  S3  S2
@@ -277,9 +280,13 @@ XMrl2 rl rest_low vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 * Output buffer
 * A Schmitt trigger squares the stage node. It is cut off as the window
 * closes, a gate ahead of the stage it reads, and a weak keeper then holds
-* the output, so a frozen node that moves or leaks across the threshold
-* gives no late edge and no crowbar current.
-.subckt ring_buffer in out hold sense rest_low_n rest_high vdd vss
+* it, so a frozen node that moves or leaks across the threshold gives no late
+* edge and no crowbar current. A trigger cut mid-transition is settled by the
+* keeper, which therefore decides by the trigger's own output through a
+* lightly loaded inverter, and the output follows through a second Schmitt
+* stage whose thresholds lie either side of the keeper's balance point, so
+* the output moves only once the keeper has decided and makes at most one edge.
+.subckt ring_buffer in out read hold sense rest_low_n rest_high vdd vss
 
 * Schmitt trigger, sa = !in
 XMs0 se hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; hold switches wider than the stack they feed
@@ -291,19 +298,37 @@ XMs5 sa in sn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 XMs6 sn sa vdd vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMs7 sf sense vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* keeper, live only during the hold
+* read the trigger, read = !sa
+XMi1 read sa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the gate load on sa of the output inverter it replaces, so the trigger keeps its timing
+XMi2 read sa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* keeper, live only once both stacks are cut
 * A keeper that also ran with the trigger would widen its hysteresis, and on
-* the slow ramps of this ring that skews the rising and falling taps.
-XMk1 ka out vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, it only holds the node against leakage
-XMk2 sa sense ka vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the slow ramps of this ring that skews the rising and falling taps. Both
+* halves switch on with hold, after sense, so that between the two cuts
+* neither half pulls against a trigger that has not yet been cut.
+XMn1 hold_n hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; local, it drives one keeper gate
+XMn2 hold_n hold vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk1 ka read vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the NMOS half, which puts the keeper's balance on read at 0.47 to 0.54 V over the corners
+XMk2 sa hold_n ka vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMk3 sa hold kb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMk4 kb out vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk4 kb read vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, it only holds the node against leakage
 
 * rest state, set while the trigger is held
 XMk5 sa rest_low_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMk6 sa rest_high vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* second Schmitt stage, sm = !read
+* Thresholds on read of 0.34 and 0.75 V at typ (0.22 to 0.41 and 0.69 to 0.77 V
+* over the corners), at least 0.12 V either side of the keeper's balance.
+XMt1 tp read vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMt2 sm read tp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMt3 tp sm vss vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; strong, it sets the lower threshold below the keeper's balance at fast
+XMt4 sm read tn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMt5 tn read vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMt6 tn sm vdd vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * output
-XMo1 out sa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one cell input and about 5 fF of wire
-XMo2 out sa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo1 out sm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one cell input and about 5 fF of wire
+XMo2 out sm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ring_buffer
