@@ -20,10 +20,12 @@ Vettle ring runts, the close swept across the edges of n0
 .param thigh = 600n
 
 * Sweep of the close
-* nfine windows wstep apart, 21 ps in all, are centred on the rising edge's
+* nfine windows wstep apart, 25 ps in all, are centred on the rising edge's
 * boundary wrise and as many on the falling edge's boundary wfall, both set by
-* the search below.
-.param nfine = 43
+* the search below. The sweep found the rising edge 6 to 10 ps later than the
+* search at typ and ss_bcs_lowv_hot, and the falling edge up to 7 ps earlier,
+* so each sweep reaches 12.5 ps either side.
+.param nfine = 51
 .param wstep = 0.5p
 .param wrise = 0
 .param wfall = 0
@@ -57,6 +59,10 @@ Vettle ring runts, the close swept across the edges of n0
 .param logic = 0
 .if (logic == 0)
 .include $ROOT/benches/ring_controls.sp
+
+* Load cmp_p and cmp_n with the logic's input cells, as in the sweep
+xin_cmp_p l_cmp_p cmp_p vlog 0 sg13g2_buf_1
+xin_cmp_n l_cmp_n cmp_n vlog 0 sg13g2_buf_1
 .else
 * Window times of slot k, for the window drivers in the logic's include
 .func tn(k) {tarm+twait+k*tslot}
@@ -278,6 +284,7 @@ end
 let double_counts = 0
 let jumps = 0
 let boundary_lsb = vector(2)*0
+let reach_ps = vector(2)*0
 let g = 0
 while g lt 2
   let k0 = g*nfine
@@ -308,6 +315,7 @@ while g lt 2
   let codes_low = vecmin(code[k0,k1])
   let codes_high = vecmax(code[k0,k1])
   let span_ps = w_ps[k1]-w_ps[k0]
+  let reach_ps[g] = min(1e12*boundary_lsb[g]*const.lsb-w_ps[k0], w_ps[k1]-1e12*boundary_lsb[g]*const.lsb)
   echo "sweep $&g: codes $&below to $&above, read $&codes_low to $&codes_high, span_ps $&span_ps"
   let g = g+1
 end
@@ -320,9 +328,11 @@ let rise_boundary_lsb = boundary_lsb[0]
 let fall_boundary_lsb = boundary_lsb[1]
 let rise_span_ps = w_ps[nfine-1]-w_ps[0]
 let fall_span_ps = w_ps[slots-1]-w_ps[nfine]
+let rise_reach_ps = reach_ps[0]
+let fall_reach_ps = reach_ps[1]
 let rise_codes_high = vecmax(code[0,nfine-1])
 let fall_codes_high = vecmax(code[nfine,slots-1])
-print lsb_ns step_ps windows rise_boundary_lsb fall_boundary_lsb rise_span_ps fall_span_ps
+print lsb_ns step_ps windows rise_boundary_lsb fall_boundary_lsb rise_span_ps fall_span_ps rise_reach_ps fall_reach_ps
 print rise_codes_high fall_codes_high jumps window_error_ps double_counts
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "benches" / "ring_codes_windows.sp"
-SLOTS = 97
+SLOTS = 102
 
 HEADER = """\
 * Ring codes window drivers

@@ -52,11 +52,11 @@ def test_committed_include_matches_the_generator(tmp_path):
 
 def test_committed_include_has_a_row_per_slot():
     text = committed()
-    assert re.search(r"^\.param window_rows = 97$", text, re.M), "no .param window_rows = 97"
+    assert re.search(r"^\.param window_rows = 102$", text, re.M), "no .param window_rows = 102"
     assert re.search(r"^\.csparam window_rows = \{window_rows\}$", text, re.M), "no .csparam window_rows"
     for source in SOURCES:
         found = rows(text, source)
-        assert len(found) == 97, f"{source} has {len(found)} rows, not 97"
+        assert len(found) == 102, f"{source} has {len(found)} rows, not 102"
         for k, line in enumerate(found):
             assert f"({k})" in line and line.count(f"({k})") == 4, f"{source} row {k} is not for slot {k}"
 
