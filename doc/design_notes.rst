@@ -70,7 +70,7 @@ The ring is a gated ring oscillator of five current-starved stages that runs nea
 
 The stage sources sit on two bias lines, ``vbp`` and ``vbn``, which are the gates of replicas of the stage's pull-up and pull-down paths with every switch fully on. The lines are live from ``arm`` on, so they sit at their working point when the window opens. Once both comparators have fired the lines go to the rails, and a frozen stage then leaks only through two off devices in series. The frequency follows ``ib_ring`` and so the bridges' resistor corner, which puts it near 60 MHz at slow and 134 MHz at fast. The legs come from trimmed banks on ``ib_ring``, with a leg current of 1 + (k - 8)/32 of nominal, where k is the trim code.
 
-The subcircuits are ``ring_gate`` (window gate, bias enable and output hold), ``ring_bias`` (reference, trim banks and the two replica legs), ``ring_stage`` (starved inverter with its rest devices) and ``ring_buffer`` (Schmitt trigger, hold and keeper).
+The subcircuits are ``ring_gate`` (window gate, bias enable and output hold), ``ring_bias`` (reference, trim banks and the two replica legs), ``ring_stage`` (starved inverter with its rest devices) and ``ring_buffer`` (Schmitt trigger, hold, keeper and a second Schmitt stage on the output).
 
 .. list-table:: ``ring_osc`` ports
    :header-rows: 1
@@ -232,6 +232,15 @@ Wire loads slowed the ring
 Flags of an earlier run were lost
    The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
 
+A runt on ring_clk read ten codes high
+   The runts bench on d6ec3d3 (``signoff sim signoff/vettle.toml runts``) read 15 in 9 of the 43 windows that it stepped by 0.5 ps across ``n0``'s falling edge at typ, between 5.7826 and 5.7871 LSB, where the windows either side read 5 and 6, and in 5 windows between 5.6868 and 5.6900 LSB at ``ss_bcs_lowv_hot``. Both bands had clean windows inside them, and the rising edge read only 0 and 1 at both corners. A copy of its search pass with one window in the band at typ showed the cause: hold cut the trigger's pull-up stack with sa at 0.77 V, but ``ring_clk`` had fallen only to 0.97 V, so the keeper, which read ``ring_clk``, pulled sa back, and ``ring_clk`` dipped to 0.59 V and rose again. Both counters take such a runt, a whole ring period to the decode. The keeper now reads a lightly loaded inverter on sa (``read``) and switches on whole with hold, and the output follows through a second Schmitt stage whose thresholds on ``read`` lie at least 0.12 V either side of the keeper's balance, so the output moves only once the keeper has decided. The two stacks are still cut one gate apart, as the sixth attempt at the code widths left them ("Odd codes wide, even codes narrow"), so each read keeps its timing. With it the runts bench read only 0 and 1 across the rising edge and 5 and 6 across the falling edge at typ and ``ss_bcs_lowv_hot``, no double count in 43 windows each (6b12cd0) nor in 51 (d091425), and the ring codes bench gave code1_begin 0.625 and 0.376 LSB, code0_width 1.250 and 0.753 LSB and codes from 0.749 to 1.251 and 1.252 LSB at typ (6b12cd0) and ``ss_bcs_lowv_hot`` (3caf68c), the figures it gave before the fix.
+
+First attempt, the count from a trigger that is never cut
+   ``n0``'s buffer with hold tied low and sense high, so that a frozen ``n0``, which keeps moving its own way, gives at most one edge. In the runts bench's search pass at typ (a copy of its run folder) a window of 0.05 LSB already gave ``ring_clk`` its first rise, because ``n0`` went on rising after the cut to 0.72 V, past the level at which the cut trigger reads it. Code 1 would then begin before 0.05 LSB instead of at 0.57 LSB, far outside the 0.25 to 0.75 LSB of ``code1_begin``, so this was not kept.
+
+Second attempt, done from the replica buffer's output
+   The buffer of the fix, with done still taken from the replica buffer's output, which now comes two stages after the trigger. The search pass put the start of code 1 at 0.49 LSB at typ (0.57 before) and at 0.22 to 0.24 LSB at ``ss_bcs_lowv_hot`` (0.41 before), below the row's 0.25, because the ring was cut later. done now comes from the replica's read inverter, a copy of the single inverter it had before, and the search pass put code 1 at 0.41 LSB at ``ss_bcs_lowv_hot`` (copies of the run folders of a draft of the bench on 677af1b with the new buffer).
+
 Testbenches and logic
 ---------------------
 
@@ -339,6 +348,9 @@ Fifth attempt, trigger thresholds moved up
 
 Sixth attempt, pull-up stacks held after the pull-down stacks
    The trigger's pull-up stacks (``hold``) were cut one gate before its pull-down stacks (``sense``), so a falling stage node had to be read one gate delay earlier than a rising one, and that gate delay is a large share of a stage delay at the hot crossing. ``hold`` now follows ``sense`` by one gate (two inverters after the NAND4 that ``sense`` inverts). With the ring of the latency work below and its wire loads, a scratch deck of the ring fixture with windows in eighth-LSB steps, decoded as the logic does (not kept), gave odd and even codes of 1.12 and 1.00 LSB at typ, 0.87 and 1.12 at slow, 1.38 and 0.75 at fast and 1.25 and 0.75 at the hot crossing, against 1.25 and 0.79 at typ and 1.5 and 0.5 at the hot crossing before. The ring codes bench gives the figures of record (README).
+
+The runts sweep found its edges up to 10 ps from the search
+   The runts bench centres each sweep on the edge that its search found without the logic. On 6b12cd0 the sweep, with the logic, found the rising edge 10.3 ps later than the search at typ and 6.5 ps later at ``ss_bcs_lowv_hot``, and the falling edge 7.2 ps earlier and 0.3 ps earlier, so at typ the rising edge lay 0.2 ps inside the end of its 21 ps sweep. Loading ``cmp_p`` and ``cmp_n`` with the logic's input cells in the search moved its edges by 2.1 ps at most, and a copy of the search with a whole conversion ahead of the probed one, with the logic's timing of ``rst`` and ``arm``, found the rising edge at typ between the same two windows (0.5637 and 0.5680 LSB) as without it, so the cause is not found. Each sweep now spans 25 ps, and the bench prints how far each reaches past its edge.
 
 Icarus ran once in an ngspice process
    After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench measures the LSB in a first run without the logic (``.if (logic == 0)``, the fixture's controls) and brings the logic in for its one conversion run.

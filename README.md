@@ -28,6 +28,8 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 |---|---|---|
 | A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | 5ee08c6 |
 | B | `make crossings` (doc/crossings.rst), with the channel benches' 2 ns largest step and KLU | d005891 |
+| C | `signoff sim signoff/vettle.toml ring_codes`, one run each at typ and ss_bcs_lowv_hot, on the ring buffer of the runt fix | 3caf68c, 6b12cd0 (same circuits and benches) |
+| D | `make runts-all` and `signoff sim signoff/vettle.toml runts` (doc/runts.rst) | d091425 |
 
 Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open, and 44 tests passed. It took 38.9 minutes on 8 cores (2336 s), against 37.6 minutes for ffdf412, whose circuits and benches it shares except for the power bench's 20 mV input replay, and 44.4 minutes before the channel benches took KLU and a 2 ns step. Its run folders add up to 272 CPU minutes (transfer 96.8, ring codes 61.9, phases 56.8, power 26.3, offset 16.1, ring 7.2, cycle 6.4), more than 8 cores can finish in 30 minutes; the design notes ("The sign-off still needs more than 30 minutes") list the settings tried to cut it. signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
@@ -70,8 +72,11 @@ Rows of the project's own:
 | `cycle_converts` | 1 | 1 | A |
 | `bias_live` | 1 | 1 at every corner, crossing and ramp | A, B |
 | `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.020 fF worst | A |
+| `runts`, conversions that read more than one code from both codes around an edge of n0, with the close swept in 0.5 ps steps | 0 | 0 at typ and ss_bcs_lowv_hot (9 and 5 before the fix, on d6ec3d3) | D |
 
-The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias, and converts windows of set lengths from -4 to +20 LSB in quarter-LSB steps, where an LSB is the ring's stage delay at that corner (1.107 ns at typ, 1.723 ns at slow, 0.735 ns at fast). Its widths are quarter-LSB steps apart. No code inside the sweep was missing at any corner, and no longer window read a smaller code.
+The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias, and converts windows of set lengths from -4 to +20 LSB in quarter-LSB steps, where an LSB is the ring's stage delay at that corner (1.107 ns at typ, 1.723 ns at slow, 0.735 ns at fast). Its widths are quarter-LSB steps apart. No code inside the sweep was missing at any corner, and no longer window read a smaller code. Run A predates the runt fix below, which changed the ring's buffers. On the fixed buffers (run C) the bench gives code1_begin 0.625 LSB, code0_width 1.250 LSB and codes from 0.749 to 1.251 LSB at typ, and 0.376, 0.753 and 0.749 to 1.252 LSB at ss_bcs_lowv_hot, the figures of run A at both corners. Slow and fast have not been rerun on them.
+
+The runts bench (benches/runts.sp) holds the same blocks. It finds where n0's rising and falling edges are read, from the frozen level of ring_clk in windows driven by the fixture's controls, then converts 51 windows 0.5 ps apart across each edge through the logic's decode. A runt on ring_clk that both counters take reads ten codes high, and before the fix 9 windows at typ and 5 at ss_bcs_lowv_hot, in bands of about 5 and 3 ps at n0's falling edge, read 15 for 5 or 6 (design notes, "A runt on ring_clk read ten codes high"). `make runts-all` runs the bench at every corner one after another and records the results in doc/runts.rst.
 
 The fine code at +8 fF (ideal 40) lies between 37 and 42 at all ten crossings of the corners (run B), inside the 28 to 52 of the full-scale rows, and the cycle deck converted at every one of them.
 
