@@ -103,10 +103,11 @@ def document(runs, command, tree):
         "more than one code from both the code below the edge and the code above it is a double count, "
         "and the row ``runts`` allows none at typ and ``ss_bcs_lowv_hot``.",
         "",
-        f"The table was made by ``{command}`` on {tree}, one run of "
-        "``signoff sim signoff/vettle.toml runts`` a corner, one after another. You can rerun it the same "
-        "way, and the logs are in build/runts/. The edges are the windows, in stages of the ring, at "
-        "which code 1 and code 6 begin, and the spans are the measured windows that each sweep covered.",
+        f"The table was made by {command} on {tree}. Each corner is one run of "
+        "``signoff sim signoff/vettle.toml runts``, and you can rerun them all, one after another, with "
+        "``make runts-all``, which writes its logs to build/runts/. The edges are the windows, in stages "
+        "of the ring, at which code 1 and code 6 begin, and the spans are the measured windows that each "
+        "sweep covered.",
         "",
         table(runs),
     ]
@@ -127,7 +128,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="folder of one signoff run folder per corner")
     parser.add_argument("corners", nargs="+", help="corners in the order they ran")
-    parser.add_argument("--command", default="make runts-all", help="command named in the record")
+    parser.add_argument("--command", default="``make runts-all``", help="how the runs were made, as text")
+    parser.add_argument("--tree", help="commit of the runs (default: the working tree's)")
     parser.add_argument("--out", type=Path, default=OUTPUT, help="record to write")
     args = parser.parse_args(argv)
 
@@ -139,7 +141,7 @@ def main(argv=None):
         runs.append(run)
 
     # Write the record
-    args.out.write_text(document(runs, args.command, commit()))
+    args.out.write_text(document(runs, args.command, args.tree or commit()))
     print(f"runts_record: wrote {args.out}")
     return 0 if all(verdict(run) == "pass" for run in runs) else 1
 
