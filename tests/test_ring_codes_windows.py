@@ -10,20 +10,22 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "ring_codes_windows.py"
 COMMITTED = ROOT / "benches" / "ring_codes_windows.sp"
+RUNTS_COMMITTED = ROOT / "benches" / "runts_windows.sp"
 SOURCES = ("Vcmpn", "Vcmpp", "Vstrobe", "Varm_free", "Vrst_free")
 SLOTS = 29
 
 
-def generate(folder, *options):
-    """Run the generator into folder and return the text it wrote."""
+def generate(folder, *options, name="ring_codes_windows.sp"):
+    """Run the generator into folder and return the text of one include it wrote."""
     if not SCRIPT.is_file():
         pytest.fail(f"generator {SCRIPT.relative_to(ROOT)} is missing")
     out = folder / "ring_codes_windows.sp"
-    run = subprocess.run([sys.executable, str(SCRIPT), "--out", str(out), *options],
-                         capture_output=True, text=True, timeout=60)
+    runts_out = folder / "runts_windows.sp"
+    run = subprocess.run([sys.executable, str(SCRIPT), "--out", str(out), "--runts-out", str(runts_out),
+                          *options], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, f"generator failed:\n{run.stdout}{run.stderr}"
-    assert out.is_file(), f"generator wrote no file:\n{run.stdout}"
-    return out.read_text()
+    assert (folder / name).is_file(), f"generator wrote no {name}:\n{run.stdout}"
+    return (folder / name).read_text()
 
 
 def committed():
@@ -66,6 +68,20 @@ def window_params(text):
             for name, value in re.findall(r"\b(win_\d+) = (\S+)", line):
                 found[name] = value
     return found
+
+
+def test_committed_runts_include_matches_the_generator(tmp_path):
+    if not RUNTS_COMMITTED.is_file():
+        pytest.fail(f"generated include {RUNTS_COMMITTED.relative_to(ROOT)} is missing")
+    assert generate(tmp_path, name="runts_windows.sp").encode() == RUNTS_COMMITTED.read_bytes(), (
+        f"{RUNTS_COMMITTED.relative_to(ROOT)} differs from the generator's output; run make ring-codes-windows")
+
+
+def test_runts_slot_count_sets_the_rows(tmp_path):
+    text = generate(tmp_path, "--runts-slots", "7", name="runts_windows.sp")
+    for source in ("Vcmpn", "Vcmpp", "Vstrobe"):
+        assert len(rows(text, source)) == 7, source
+    assert ".param window_rows = 7" in text
 
 
 def test_committed_include_has_a_row_per_slot():
