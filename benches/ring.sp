@@ -13,7 +13,7 @@ Vettle ring oscillator bench
 
 .control
 set num_threads=1
-save ring_clk tap1 tap2 tap3 tap4 cmp_n cmp_p vddd_src xring.hold xring.n0 xring.n1 xring.n2 xring.n3 xring.n4 i(Vddd) i(Vrr)
+save ring_clk tap1 tap2 tap3 tap4 xring.read0 xring.read1 xring.read2 xring.read3 xring.read4 cmp_n cmp_p vddd_src xring.hold xring.n0 xring.n1 xring.n2 xring.n3 xring.n4 i(Vddd) i(Vrr)
 tran 0.5n 2450n
 
 * Find thresholds and window edges
@@ -28,8 +28,8 @@ let window_ns = (t_close-t_open)*1e9
 * A failed measure would keep the value of an earlier one, so each starts from -1.
 let t_a = -1
 let t_b = -1
-meas tran t_a when v(ring_clk)=$&th rise=2
-meas tran t_b when v(ring_clk)=$&th rise=5
+meas tran t_a when v(xring.read0)=$&th rise=2
+meas tran t_b when v(xring.read0)=$&th rise=5
 let period = (t_b-t_a)/3
 let f_ring_mhz = 1e-6/period
 let stage_delay_ns = 1e9*period/10

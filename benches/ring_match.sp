@@ -8,12 +8,13 @@ Vettle ring matching bench
 .param tclose = {topen+tw}
 .param tfree = {tclose+100n}
 .param k3 = 1 k2 = 0 k1 = 0 k0 = 0
+.csparam topen = {topen}
 
 .include $ROOT/benches/ring_fixture.sp
 
 .control
 set num_threads=1
-save ring_clk tap1 tap2 tap3 tap4 cmp_n vddd_src
+save ring_clk tap1 tap2 tap3 tap4 xring.read0 xring.read1 xring.read2 xring.read3 xring.read4 cmp_n vddd_src
 
 * Start from zero with rst high
 * The operating point failed in 2 of 40 mismatch samples at slow, with gmin and
@@ -26,13 +27,14 @@ tran 0.1n 3070n 0 20n uic
 * Find the window's start
 let th = 0.5*v(vddd_src)[0]
 let t_open = -1
-meas tran t_open when v(cmp_n)=$&th rise=1
+let t_search = topen-50n
+meas tran t_open when v(cmp_n)=$&th rise=1 td=$&t_search
 
-* Measure one period from the second rise of ring_clk
+* Measure one period from the second rise of read0, n0 through its trigger
 let t_a = -1
 let t_b = -1
-meas tran t_a when v(ring_clk)=$&th rise=2
-meas tran t_b when v(ring_clk)=$&th rise=3
+meas tran t_a when v(xring.read0)=$&th rise=2 td=$&t_open
+meas tran t_b when v(xring.read0)=$&th rise=3 td=$&t_open
 let period = t_b-t_a
 if (t_open lt 0)|(t_a lt 0)|(t_b le t_a)
   echo "error: the ring did not run two periods in the window"
