@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of the plan and the specification later added two cases on the benches. After the first channel converted, its netlists, waveforms and benches were read again with six conversions at crossings of the corners, which gave findings 16 to 24; finding 25 came from reading the sign-off's description of LVS against the planted layout fault. Each finding below is kept with its failing case, its severity, the fix taken and the test or run that covers it. The landed channel, with its drawn core and a gated ring of about 90 MHz, was then rebuilt and read once more, with conversions at crossings that the project's own runs do not hold, which gave findings 26 to 33. The project's own finding on the bias kicker, numbered 26 before that reading, is now 34. Where the covering part is not built yet, the finding stays open in the pending list of the sign-off (``signoff/pending``).
+The plan was reviewed before any circuit work, and a second reading of the plan and the specification later added two cases on the benches. After the first channel converted, its netlists, waveforms and benches were read again with six conversions at crossings of the corners, which gave findings 16 to 24; finding 25 came from reading the sign-off's description of LVS against the planted layout fault. Each finding below is kept with its failing case, its severity, the fix taken and the test or run that covers it. The landed channel, with its drawn core and a gated ring of about 90 MHz, was then rebuilt and read once more, with conversions at crossings that the project's own runs do not hold, which gave findings 26 to 33. The project's own finding on the bias kicker, numbered 26 before that reading, is now 34. A third reading, with copies of CI's run folders run under mismatch and with the window swept in sub-picosecond steps, gave findings 35 to 40. Where the covering part is not built yet, the finding stays open in the pending list of the sign-off (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
    * - 27
      - The phase rows and the 1-LSB code sweeps judged where an input landed, not the readout: odd and even codes of 1.31 and 0.90 ns at typ passed the phases bench on one tree and failed it on another, and the coarse sweep passed over codes about 0.8 LSB wide.
      - Serious
-     - A bench steps the window through the ring, its gate and the logic's decode in quarter-LSB steps over two ring periods and prints where code 1 begins, the width of code 0 and the narrowest and widest code. A code is called missing only where its measured width is zero. The ``odd_even`` and ``ring_phases`` rows stay.
+     - A bench steps the window through the ring, its gate and the logic's decode and prints where code 1 begins, the width of code 0 and the narrowest and widest code (quarter-LSB steps over two ring periods at first, now each boundary of one ring period between two conversions 7/64 LSB apart, finding 40). A code is called missing only where its measured width is zero. The ``odd_even`` and ``ring_phases`` rows stay.
      - Ring codes bench (rows ``code_narrowest`` and ``code_widest`` at every corner); the 1-LSB sweeps stay as records of where their inputs landed.
    * - 28
      - No internal net of the ring carried wire. 1 fF on n0 to n3 and 3 fF on n4 took f_ring at typ from 90.6 to 79.5 MHz and the tap step spread from 13.5 to 32.3 %, about 5 codes of full scale per fF a node.
@@ -182,4 +182,33 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
      - Serious
      - The startup bench also starts the bias with the multiplier held in its zero-current state (vgn low, vgp high) on a settled supply, and reports the slower of the two starts.
      - Startup bench (``dead_settle_us``); the planted fault with the kicker left out fails ``bias_live`` and ``bias_startup`` at the slow corner.
-
+   * - 35
+     - The ring's stage sources (0.16/0.13 um NMOS, 0.4/0.2 um PMOS) and their replicas ran near weak inversion. In four mismatch samples the ten tap steps spread 75 to 232 % at typ (codes of 0.13 to 2.45 LSB), and one sample at slow ran at 38.5 MHz against 58.2, which would put full scale near 25 codes.
+     - Serious
+     - Sources and replicas of 0.3/1 um (NMOS) and 0.6/0.5 um (PMOS), weaker bleeds, narrow replica input switches and a 24-finger foot mirror. The law stays at 0.93 to 1.01 at typ, slow and fast, but falls to 0.554 at the hot crossing, where it was already pending.
+     - Ring match bench, rows ``ring_match`` (38 of 40 samples with every step within 0.5 to 1.5 of the sample's mean, at slow and typ) and ``ring_match_sigma`` (sigma of f_ring at most 3 %).
+   * - 36
+     - A window that closes within a few picoseconds of n0's falling edge read 15 for 5 or 6 (typ, and the hot crossing), because the keeper settled a trigger that was cut mid-transition and ``ring_clk`` made a runt that both counters took.
+     - Serious
+     - The keeper decides by the trigger's own output through a lightly loaded inverter, and the buffer's output follows through a second Schmitt stage whose thresholds lie either side of the keeper's balance, so a buffer cut mid-transition makes at most one edge.
+     - Runts bench, row ``runts`` at typ and the hot crossing (the close swept in 0.5 ps steps over 25 ps across each edge of n0); ``make runts-all`` at every corner (doc/runts.rst).
+   * - 37
+     - The planned model subtracted the rest state's four phases a second time (37 for 41 at +16 fF typ), and every ring bench fed ``ib_ring`` from its own rhigh, so a model built on them could not see R_r.
+     - Serious
+     - The model counts code boundaries from where code 1 begins, and its ring run takes ``ib_ring`` from the bias block.
+     - Model rows, not built yet (``signoff/pending``).
+   * - 38
+     - The planned benches could not finish near 30 minutes of CI: a model bench that reran the ring codes bench and two conversions at every corner would add about 100 CPU minutes, and a fault on its row as many again.
+     - Serious
+     - The ring codes bench converts only the windows its rows read, the ring match bench stops once it has its period, the R_r fault aims at a short model bench, and the ceiling is 45 minutes with each bench's CPU minutes in the README.
+     - CI's own time, recorded in the README.
+   * - 39
+     - Trim was never exercised in the readout: every ring codes row ran at trim 4'b1000, and at ff MOS, wcs rhigh, 1.08 V and -40 C with trim 4'b0000 code 0 came to about 1.45 LSB wide.
+     - Minor
+     - The ring codes bench takes the trim as a parameter, and ``make ring-codes-trims`` runs it at trims 4'b0000 and 4'b1111 at every corner.
+     - Record doc/ring_codes_trims.rst.
+   * - 40
+     - code_widest read 1.50 LSB at fast against its limit of 1.5, in quarter-LSB steps, and the README said that code 0 is one LSB wide where the bench read 0.75 to 1.25.
+     - Minor
+     - Every boundary the rows read is found between two conversions 7/64 LSB apart, and the README gives the measured widths of the run it names.
+     - Ring codes rows at every corner.
