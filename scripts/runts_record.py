@@ -12,6 +12,7 @@ OUTPUT = ROOT / "doc" / "runts.rst"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SWEEP = re.compile(r"^sweep: set_lsb (\S+) window_ps (\S+) code (\S+)$")
 ERROR = re.compile(r"^error: (.*)$")
+STALL = re.compile(r"(Timestep too small.*)$")
 
 
 def read_run(folder, corner):
@@ -25,6 +26,8 @@ def read_run(folder, corner):
             elif match := SWEEP.match(line):
                 run["codes"].append(int(float(match.group(3))))
             elif match := ERROR.match(line):
+                run["errors"].append(match.group(1))
+            elif (match := STALL.search(line)) and match.group(1) not in run["errors"]:
                 run["errors"].append(match.group(1))
 
     # Read the CPU time, written by the make target as wall, user and system seconds
