@@ -233,7 +233,7 @@ Flags of an earlier run were lost
    The ring bench checks that each frequency was measured in this run, but the flag of the trim 0000 run lives in the plot of that run, and the last run could not read it ("vector f0_ok is not available"), so the law was not printed. The flag and the frequency are carried over in control-language variables.
 
 A runt on ring_clk read ten codes high
-   The runts bench on d6ec3d3 (``signoff sim signoff/vettle.toml runts``) read 15 in 9 of the 43 windows that it stepped by 0.5 ps across ``n0``'s falling edge at typ, between 5.7826 and 5.7871 LSB, where the windows either side read 5 and 6, and in 5 windows between 5.6868 and 5.6900 LSB at ``ss_bcs_lowv_hot``. Both bands had clean windows inside them, and the rising edge read only 0 and 1 at both corners. A copy of its search pass with one window in the band at typ showed the cause: hold cut the trigger's pull-up stack with sa at 0.77 V, but ``ring_clk`` had fallen only to 0.97 V, so the keeper, which read ``ring_clk``, pulled sa back, and ``ring_clk`` dipped to 0.59 V and rose again. Both counters take such a runt, a whole ring period to the decode. The keeper now reads a lightly loaded inverter on sa (``read``) and switches on whole with hold, and the output follows through a second Schmitt stage whose thresholds on ``read`` lie at least 0.12 V either side of the keeper's balance, so the output moves only once the keeper has decided. The two stacks are still cut one gate apart, as the sixth attempt at the code widths left them ("Odd codes wide, even codes narrow"), so each read keeps its timing. With it the runts bench read only 0 and 1 across the rising edge and 5 and 6 across the falling edge at typ and ``ss_bcs_lowv_hot``, no double count in 43 windows each (6b12cd0) nor in 51 (d091425), and the ring codes bench gave code1_begin 0.625 and 0.376 LSB, code0_width 1.250 and 0.753 LSB and codes from 0.749 to 1.251 and 1.252 LSB at typ (6b12cd0) and ``ss_bcs_lowv_hot`` (3caf68c), the figures it gave before the fix. At fast it gave 0.376 LSB, 0.752 LSB and codes from 0.750 to 1.251 LSB (0610d56), where it read a widest code of 1.50 LSB before. The ring bench (bab7930) gave 90.52 MHz and a law of 1.006 at typ and 130.66 MHz and 0.770 at ``ss_bcs_lowv_hot``, as before, but its ten tap steps now spread 34.9 and 75.3 % (21.3 and 39.6 % in the table), because the second stage delays the outputs' rising and falling edges by different amounts (steps alternate near 0.9 and 1.3 ns at typ), and the running ring draws 71.7 and 83.9 uA (60.2 and 70.1 uA). Neither moves a code, because the codes come from the frozen taps and the ring runs only inside the window.
+   The runts bench on d6ec3d3 (``signoff sim signoff/vettle.toml runts``) read 15 in 9 of the 43 windows that it stepped by 0.5 ps across ``n0``'s falling edge at typ, between 5.7826 and 5.7871 LSB, where the windows either side read 5 and 6, and in 5 windows between 5.6868 and 5.6900 LSB at ``ss_bcs_lowv_hot``. Both bands had clean windows inside them, and the rising edge read only 0 and 1 at both corners. A copy of its search pass with one window in the band at typ showed the cause: hold cut the trigger's pull-up stack with sa at 0.77 V, but ``ring_clk`` had fallen only to 0.97 V, so the keeper, which read ``ring_clk``, pulled sa back, and ``ring_clk`` dipped to 0.59 V and rose again. Both counters take such a runt, a whole ring period to the decode. The keeper now reads a lightly loaded inverter on sa (``read``) and switches on whole with hold, and the output follows through a second Schmitt stage whose thresholds on ``read`` lie at least 0.12 V either side of the keeper's balance, so the output moves only once the keeper has decided. The two stacks are still cut one gate apart, as the sixth attempt at the code widths left them ("Odd codes wide, even codes narrow"), so each read keeps its timing. With it the runts bench read only 0 and 1 across the rising edge and 5 and 6 across the falling edge at typ and ``ss_bcs_lowv_hot``, no double count in 43 windows each (6b12cd0) nor in 51 (d091425), and the ring codes bench gave code1_begin 0.625 and 0.376 LSB, code0_width 1.250 and 0.753 LSB and codes from 0.749 to 1.251 and 1.252 LSB at typ (6b12cd0) and ``ss_bcs_lowv_hot`` (3caf68c), the figures it gave before the fix. At fast it gave 0.376 LSB, 0.752 LSB and codes from 0.750 to 1.251 LSB (e4344bb), where it read a widest code of 1.50 LSB before. The ring bench (bab7930) gave 90.52 MHz and a law of 1.006 at typ and 130.66 MHz and 0.770 at ``ss_bcs_lowv_hot``, as before, but its ten tap steps now spread 34.9 and 75.3 % (21.3 and 39.6 % in the table), because the second stage delays the outputs' rising and falling edges by different amounts (steps alternate near 0.9 and 1.3 ns at typ), and the running ring draws 71.7 and 83.9 uA (60.2 and 70.1 uA). Neither moves a code, because the codes come from the frozen taps and the ring runs only inside the window.
 
 First attempt, the count from a trigger that is never cut
    ``n0``'s buffer with hold tied low and sense high, so that a frozen ``n0``, which keeps moving its own way, gives at most one edge. In the runts bench's search pass at typ (a copy of its run folder) a window of 0.05 LSB already gave ``ring_clk`` its first rise, because ``n0`` went on rising after the cut to 0.72 V, past the level at which the cut trigger reads it. Code 1 would then begin before 0.05 LSB instead of at 0.57 LSB, far outside the 0.25 to 0.75 LSB of ``code1_begin``, so this was not kept.

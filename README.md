@@ -74,7 +74,7 @@ Rows of the project's own:
 | `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.020 fF worst | A |
 | `runts`, conversions that read more than one code from both codes around an edge of n0, with the close swept in 0.5 ps steps | 0 | 0 at typ and ss_bcs_lowv_hot (9 and 5 before the fix, on d6ec3d3); 0 at fast, and no figure at slow, where ngspice stopped the sweep (design notes, "The runts sweep stopped at slow") | D |
 
-The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias, and converts windows of set lengths from -4 to +20 LSB in quarter-LSB steps, where an LSB is the ring's stage delay at that corner (1.107 ns at typ, 1.723 ns at slow, 0.735 ns at fast). Its widths are quarter-LSB steps apart. No code inside the sweep was missing at any corner, and no longer window read a smaller code. Run A predates the runt fix below, which changed the ring's buffers. On the fixed buffers (run C) the bench gives code1_begin 0.625 LSB, code0_width 1.250 LSB and codes from 0.749 to 1.251 LSB at typ, and 0.376, 0.753 and 0.749 to 1.252 LSB at ss_bcs_lowv_hot, the figures of run A at both corners. At fast (0610d56, same circuits and bench) it gives 0.376, 0.752 and 0.750 to 1.251 LSB, where run A read a widest code of 1.50. Slow has not been rerun on them.
+The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias, and converts windows of set lengths from -4 to +20 LSB in quarter-LSB steps, where an LSB is the ring's stage delay at that corner (1.107 ns at typ, 1.723 ns at slow, 0.735 ns at fast). Its widths are quarter-LSB steps apart. No code inside the sweep was missing at any corner, and no longer window read a smaller code. Run A predates the runt fix below, which changed the ring's buffers. On the fixed buffers (run C) the bench gives code1_begin 0.625 LSB, code0_width 1.250 LSB and codes from 0.749 to 1.251 LSB at typ, and 0.376, 0.753 and 0.749 to 1.252 LSB at ss_bcs_lowv_hot, the figures of run A at both corners. At fast (e4344bb, same circuits and bench) it gives 0.376, 0.752 and 0.750 to 1.251 LSB, where run A read a widest code of 1.50. Slow has not been rerun on them.
 
 The runts bench (benches/runts.sp) holds the same blocks. It finds where n0's rising and falling edges are read, from the frozen level of ring_clk in windows driven by the fixture's controls, then converts 51 windows 0.5 ps apart across each edge through the logic's decode. A runt on ring_clk that both counters take reads ten codes high, and before the fix 9 windows at typ and 5 at ss_bcs_lowv_hot, in bands of about 5 and 3 ps at n0's falling edge, read 15 for 5 or 6 (design notes, "A runt on ring_clk read ten codes high"). `make runts-all` runs the bench at every corner one after another and records the results in doc/runts.rst.
 
