@@ -258,7 +258,7 @@ Operating point failed in two mismatch samples
    The ring match bench's operating point failed at slow in 2 of 40 samples, even with gmin and source stepping. The bench now starts from zero (``uic``) with ``rst`` high. With the window 1.2 us after the start the nominal ring ran at 47.0 MHz at slow, because ``ib_ring`` and the bias lines had not settled, against 59.3 MHz from the operating point. With the window at 3 us it runs at 59.2 MHz.
 
 A runt on ring_clk read ten codes high
-   The runts bench on d6ec3d3 (``signoff sim signoff/vettle.toml runts``) read 15 in 9 of the 43 windows that it stepped by 0.5 ps across ``n0``'s falling edge at typ, between 5.7826 and 5.7871 LSB, where the windows either side read 5 and 6, and in 5 windows between 5.6868 and 5.6900 LSB at ``ss_bcs_lowv_hot``. Both bands had clean windows inside them, and the rising edge read only 0 and 1 at both corners. A copy of its search pass with one window in the band at typ showed the cause: hold cut the trigger's pull-up stack with sa at 0.77 V, but ``ring_clk`` had fallen only to 0.97 V, so the keeper, which read ``ring_clk``, pulled sa back, and ``ring_clk`` dipped to 0.59 V and rose again. Both counters take such a runt, a whole ring period to the decode. The keeper now reads a lightly loaded inverter on sa (``read``) and switches on whole with hold, and the output follows through a second Schmitt stage whose thresholds on ``read`` lie at least 0.12 V either side of the keeper's balance, so the output moves only once the keeper has decided. The two stacks are still cut one gate apart, as the sixth attempt at the code widths left them ("Odd codes wide, even codes narrow"), so each read keeps its timing. With it the runts bench read only 0 and 1 across the rising edge and 5 and 6 across the falling edge at typ and ``ss_bcs_lowv_hot``, no double count in 43 windows each (6b12cd0) nor in 51 (d091425), and the ring codes bench gave code1_begin 0.625 and 0.376 LSB, code0_width 1.250 and 0.753 LSB and codes from 0.749 to 1.251 and 1.252 LSB at typ (6b12cd0) and ``ss_bcs_lowv_hot`` (3caf68c), the figures it gave before the fix. The ring bench (bab7930) gave 90.52 MHz and a law of 1.006 at typ and 130.66 MHz and 0.770 at ``ss_bcs_lowv_hot``, as before, but its ten tap steps now spread 34.9 and 75.3 % (21.3 and 39.6 % in the table), because the second stage delays the outputs' rising and falling edges by different amounts (steps alternate near 0.9 and 1.3 ns at typ), and the running ring draws 71.7 and 83.9 uA (60.2 and 70.1 uA). Neither moves a code, because the codes come from the frozen taps and the ring runs only inside the window.
+   The runts bench on d6ec3d3 (``signoff sim signoff/vettle.toml runts``) read 15 in 9 of the 43 windows that it stepped by 0.5 ps across ``n0``'s falling edge at typ, between 5.7826 and 5.7871 LSB, where the windows either side read 5 and 6, and in 5 windows between 5.6868 and 5.6900 LSB at ``ss_bcs_lowv_hot``. Both bands had clean windows inside them, and the rising edge read only 0 and 1 at both corners. A copy of its search pass with one window in the band at typ showed the cause: hold cut the trigger's pull-up stack with sa at 0.77 V, but ``ring_clk`` had fallen only to 0.97 V, so the keeper, which read ``ring_clk``, pulled sa back, and ``ring_clk`` dipped to 0.59 V and rose again. Both counters take such a runt, a whole ring period to the decode. The keeper now reads a lightly loaded inverter on sa (``read``) and switches on whole with hold, and the output follows through a second Schmitt stage whose thresholds on ``read`` lie at least 0.12 V either side of the keeper's balance, so the output moves only once the keeper has decided. The two stacks are still cut one gate apart, as the sixth attempt at the code widths left them ("Odd codes wide, even codes narrow"), so each read keeps its timing. With it the runts bench read only 0 and 1 across the rising edge and 5 and 6 across the falling edge at typ and ``ss_bcs_lowv_hot``, no double count in 43 windows each (6b12cd0) nor in 51 (d091425), and the ring codes bench gave code1_begin 0.625 and 0.376 LSB, code0_width 1.250 and 0.753 LSB and codes from 0.749 to 1.251 and 1.252 LSB at typ (6b12cd0) and ``ss_bcs_lowv_hot`` (3caf68c), the figures it gave before the fix. At fast it gave 0.376 LSB, 0.752 LSB and codes from 0.750 to 1.251 LSB (e4344bb), where it read a widest code of 1.50 LSB before. The ring bench (bab7930) gave 90.52 MHz and a law of 1.006 at typ and 130.66 MHz and 0.770 at ``ss_bcs_lowv_hot``, as before, but its ten tap steps now spread 34.9 and 75.3 % (21.3 and 39.6 % in the table), because the second stage delays the outputs' rising and falling edges by different amounts (steps alternate near 0.9 and 1.3 ns at typ), and the running ring draws 71.7 and 83.9 uA (60.2 and 70.1 uA). Neither moves a code, because the codes come from the frozen taps and the ring runs only inside the window.
 
 First attempt, the count from a trigger that is never cut
    ``n0``'s buffer with hold tied low and sense high, so that a frozen ``n0``, which keeps moving its own way, gives at most one edge. In the runts bench's search pass at typ (a copy of its run folder) a window of 0.05 LSB already gave ``ring_clk`` its first rise, because ``n0`` went on rising after the cut to 0.72 V, past the level at which the cut trigger reads it. Code 1 would then begin before 0.05 LSB instead of at 0.57 LSB, far outside the 0.25 to 0.75 LSB of ``code1_begin``, so this was not kept.
@@ -379,6 +379,9 @@ Sixth attempt, pull-up stacks held after the pull-down stacks
 
 The runts sweep found its edges up to 10 ps from the search
    The runts bench centres each sweep on the edge that its search found without the logic. On 6b12cd0 the sweep, with the logic, found the rising edge 10.3 ps later than the search at typ and 6.5 ps later at ``ss_bcs_lowv_hot``, and the falling edge 7.2 ps earlier and 0.3 ps earlier, so at typ the rising edge lay 0.2 ps inside the end of its 21 ps sweep. Loading ``cmp_p`` and ``cmp_n`` with the logic's input cells in the search moved its edges by 2.1 ps at most, and a copy of the search with a whole conversion ahead of the probed one, with the logic's timing of ``rst`` and ``arm``, found the rising edge at typ between the same two windows (0.5637 and 0.5680 LSB) as without it, so the cause is not found. Each sweep now spans 25 ps, and the bench prints how far each reaches past its edge.
+
+The runts sweep stopped at slow
+   On d091425 the runts bench at slow (``make runts-all``) stopped its sweep with "timestep too small, cause unrecorded" at 89.08 us, 5.8 ns after the window of conversion 34 opened (0.674 LSB, 4.5 ps past the rising edge that the search found), and the bench then failed on the conversions it had not read. A copy of the deck that converted the same window second, after one conversion, ran through it, so the stop depends on the steps before it, as the stalls of the channel benches at a comparator edge did. A copy of the whole deck with ngspice's trtol at 1 in place of 7, cut after 37 conversions, ran through conversion 34 and read 0 up to conversion 35 and 1 at conversion 36. The bench still keeps the ring codes bench's trtol of 7, because trtol 1 was not run at every corner, and slow has no runts figure yet.
 
 Icarus ran once in an ngspice process
    After ``alterparam`` and ``reset`` d_cosim printed "This VVP simulation has already run and can not be reused", and the logic came back with no inputs or outputs. The ring codes bench makes its runs without the logic first (``.if (logic == 0)``, with arm and rst driven as the logic drives them) and brings the logic in for its one conversion run.
