@@ -84,8 +84,9 @@ ring-codes-windows:
 
 # Ring codes bench at trims 4'b0000 and 4'b1111, one run after another, recorded in doc/ring_codes_trims.rst
 TRIM_CORNERS ?= typ slow fast ss_bcs_lowv_hot
+TRIM_JOBS ?= 1
 ring-codes-trims: all
-	$(PYTHON) scripts/ring_codes_trims.py --corners $(TRIM_CORNERS)
+	$(PYTHON) scripts/ring_codes_trims.py --corners $(TRIM_CORNERS) --jobs $(TRIM_JOBS)
 
 # Tests and sign-off
 test: all unit signoff

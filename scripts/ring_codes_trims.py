@@ -2,10 +2,11 @@
 # Ring codes bench at the trim extremes
 
 import argparse
+import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,20 +55,26 @@ def run_one(corner, trim, folder):
     """Run the bench once and keep its output beside the run folder."""
     out = folder / f"{corner}_trim{trim:04b}"
     words = command(corner, trim, out)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = out.with_suffix(".log")
+
+    # Wait on this run alone, so that its CPU time holds only its own processes
+    cpu_seconds = 0.0
     try:
-        done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-        text, returncode = done.stdout + done.stderr, done.returncode
+        with open(log, "w") as sink:
+            child = subprocess.Popen(words, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        text, returncode = log.read_text(), child.returncode
+        cpu_seconds = usage.ru_utime + usage.ru_stime
     except OSError as error:
         text, returncode = f"could not start signoff: {error}\n", None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    folder.mkdir(parents=True, exist_ok=True)
-    out.with_suffix(".log").write_text(text)
+        log.write_text(text)
     figures, rows = parse_run(text)
     return {
         "corner": corner, "trim": trim, "command": shown(words), "returncode": returncode,
         "figures": figures, "rows": rows, "log": text,
-        "cpu_minutes": (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60,
+        "cpu_minutes": cpu_seconds / 60,
     }
 
 
@@ -107,7 +114,7 @@ def render(runs, commit, dirty, corners_not_run):
         "leg current is 0.75 and 1.22 of its untrimmed value, so the LSB moves with the trim while the "
         "gate delays of the open and close paths do not. Each run converts two windows around each "
         "boundary, 7/64 of an LSB apart, and the rows are judged as in the sign-off at trim "
-        f"4'b1000. The runs were made one after another on the tree {tree}, each with",
+        f"4'b1000. The runs were made on the tree {tree}, each with",
         "",
         "    " + shown(command("CORNER", "TRIM", FOLDER / "CORNER_trimTRIM")),
         "",
@@ -169,19 +176,26 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS, help="corners to run")
     parser.add_argument("--folder", type=Path, default=FOLDER, help="folder for the run folders and logs")
     parser.add_argument("--out", type=Path, default=OUTPUT, help="record to write")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, one core each (default 1)")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"at least one run at a time is needed, not {args.jobs}")
 
-    # Run each corner and trim in turn
+    # Run each corner and trim, as many at once as jobs allows
     commit, dirty = tree_state()
-    runs = []
-    for corner in args.corners:
-        for trim in TRIMS:
-            print(f"ring_codes_trims: {corner} at trim 4'b{trim:04b}", flush=True)
-            run = run_one(corner, trim, args.folder.resolve())
-            runs.append(run)
-            found = problems(run)
-            print(f"ring_codes_trims: {corner} 4'b{trim:04b} took {run['cpu_minutes']:.1f} CPU minutes, "
-                  + ("; ".join(found) if found else "every row met"), flush=True)
+
+    def run_and_report(case):
+        corner, trim = case
+        print(f"ring_codes_trims: {corner} at trim 4'b{trim:04b}", flush=True)
+        run = run_one(corner, trim, args.folder.resolve())
+        found = problems(run)
+        print(f"ring_codes_trims: {corner} 4'b{trim:04b} took {run['cpu_minutes']:.1f} CPU minutes, "
+              + ("; ".join(found) if found else "every row met"), flush=True)
+        return run
+
+    cases = [(corner, trim) for corner in args.corners for trim in TRIMS]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = list(pool.map(run_and_report, cases))
 
     # Write the record
     not_run = [corner for corner in CORNERS if corner not in args.corners]
