@@ -20,12 +20,17 @@ Vettle ring runts, the close swept across the edges of n0
 .param thigh = 600n
 
 * Sweep of the close
-* nfine windows wstep apart, 25 ps in all, are centred on the rising edge's
+* nfine windows wstep apart, 30 ps in all, are centred on the rising edge's
 * boundary wrise and as many on the falling edge's boundary wfall, both set by
-* the search below. The sweep found the rising edge 6 to 10 ps later than the
-* search at typ and ss_bcs_lowv_hot, and the falling edge up to 7 ps earlier,
-* so each sweep reaches 12.5 ps either side.
-.param nfine = 51
+* the search below and moved by rise_shift and fall_shift. The sweep found the
+* rising edge 6 to 10 ps later than the search at typ and ss_bcs_lowv_hot on
+* the ring of 677af1b and more than 12.5 ps later at typ on the matched ring,
+* and the falling edge up to 10 ps earlier.
+.param nfine = 61
+.param rise_shift = 10p
+.param fall_shift = -6p
+.csparam rise_shift = {rise_shift}
+.csparam fall_shift = {fall_shift}
 .param wstep = 0.5p
 .param wrise = 0
 .param wfall = 0
@@ -200,8 +205,8 @@ print searches rise_search_lsb fall_search_lsb
 
 * Sweep the close across both edges with the logic
 setplot const
-let wrise_v = found[0]
-let wfall_v = found[1]
+let wrise_v = found[0]+rise_shift
+let wfall_v = found[1]+fall_shift
 alterparam wrise = $&wrise_v
 alterparam wfall = $&wfall_v
 alterparam logic = 1

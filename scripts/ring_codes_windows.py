@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "benches" / "ring_codes_windows.sp"
 SLOTS = 29
 RUNTS_OUTPUT = ROOT / "benches" / "runts_windows.sp"
-RUNTS_SLOTS = 102
+RUNTS_SLOTS = 122
 PARAMS_PER_LINE = 6
 
 HEADER = """\
