@@ -380,6 +380,9 @@ Sixth attempt, pull-up stacks held after the pull-down stacks
 The runts sweep found its edges up to 10 ps from the search
    The runts bench centres each sweep on the edge that its search found without the logic. On 6b12cd0 the sweep, with the logic, found the rising edge 10.3 ps later than the search at typ and 6.5 ps later at ``ss_bcs_lowv_hot``, and the falling edge 7.2 ps earlier and 0.3 ps earlier, so at typ the rising edge lay 0.2 ps inside the end of its 21 ps sweep. Loading ``cmp_p`` and ``cmp_n`` with the logic's input cells in the search moved its edges by 2.1 ps at most, and a copy of the search with a whole conversion ahead of the probed one, with the logic's timing of ``rst`` and ``arm``, found the rising edge at typ between the same two windows (0.5637 and 0.5680 LSB) as without it, so the cause is not found. Each sweep now spans 25 ps, and the bench prints how far each reaches past its edge.
 
+The runts sweep missed the rising edge on the matched ring
+   With the sources sized for matching, the runts bench at typ stopped with "sweep 0 reads 0 to 0", because its 25 ps sweep, centred on the searched boundary, ended 12.5 ps after it, and the logic's conversions put code 1's start 13 ps after the search (0.610 against 0.598 LSB), with the falling edge 7 ps before it. The cause of the offset is still open. Each sweep now holds 61 windows (30 ps), moved 10 ps later at the rising edge and 6 ps earlier at the falling one, and met the row at typ and ss_bcs_lowv_hot (doc/runts.rst, on 667cd6c).
+
 The runts sweep stopped at slow
    On d091425 the runts bench at slow (``make runts-all``) stopped its sweep with "timestep too small, cause unrecorded" at 89.08 us, 5.8 ns after the window of conversion 34 opened (0.674 LSB, 4.5 ps past the rising edge that the search found), and the bench then failed on the conversions it had not read. A copy of the deck that converted the same window second, after one conversion, ran through it, so the stop depends on the steps before it, as the stalls of the channel benches at a comparator edge did. A copy of the whole deck with ngspice's trtol at 1 in place of 7, cut after 37 conversions, ran through conversion 34 and read 0 up to conversion 35 and 1 at conversion 36. The bench still keeps the ring codes bench's trtol of 7, because trtol 1 was not run at every corner, and slow has no runts figure yet.
 
