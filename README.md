@@ -22,28 +22,29 @@ A start edge charges both sense nodes through matched rhigh bridges. Two continu
 
 ## Results
 
-The channel benches simulate the drawn core from its extraction (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads, inside blocks as well as between them. Mismatch rows use 40 fixed seeds at each temperature. The runs behind the figures are:
+The channel benches simulate the drawn core from its extraction (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads, inside blocks as well as between them. Mismatch rows use 40 fixed seeds at each temperature or corner. The runs behind the figures are:
 
 | Run | Command | Tree |
 |---|---|---|
-| A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | 5ee08c6 |
+| A | `bash .ci/run` (`make test`: the tests and `signoff run` on both configurations), HOME empty, in a clean clone | 3b4f75a |
 | B | `make crossings` (doc/crossings.rst), with the channel benches' 2 ns largest step and KLU | d005891 |
-| C | `signoff sim signoff/vettle.toml ring_codes`, one run each at typ and ss_bcs_lowv_hot, on the ring buffer of the runt fix | 3caf68c, 6b12cd0 (same circuits and benches) |
-| D | `make runts-all` and `signoff sim signoff/vettle.toml runts` (doc/runts.rst) | d091425 |
+| C | `make ring-codes-trims TRIM_JOBS=4` (doc/ring_codes_trims.rst) | c662696 |
+| D | `signoff sim signoff/vettle.toml runts` at each corner, recorded by `scripts/runts_record.py` (doc/runts.rst) | 667cd6c |
+| E | `signoff sim signoff/vettle.toml ring` at each corner (design notes, the ring bench's table) | a380e12 |
 
-Run A gave SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only the rows of `signoff/pending` open, and 44 tests passed. It took 38.9 minutes on 8 cores (2336 s), against 37.6 minutes for ffdf412, whose circuits and benches it shares except for the power bench's 20 mV input replay, and 44.4 minutes before the channel benches took KLU and a 2 ns step. Its run folders add up to 272 CPU minutes (transfer 96.8, ring codes 61.9, phases 56.8, power 26.3, offset 16.1, ring 7.2, cycle 6.4), more than 8 cores can finish in 30 minutes; the design notes ("The sign-off still needs more than 30 minutes") list the settings tried to cut it. signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
+Run A gave SIGNOFF PASS for the core. The channel's power bench stopped in its channel half at typ ("timestep too small" at the node inp, 6.51 us in), so the power rows have no figure on this tree, and every other row of the channel was met or is listed in `signoff/pending`. The run took about 60 minutes on 8 cores: the channel benches ran about a quarter slower on the matched ring and the new buffers (the transfer bench about 30 CPU minutes a corner against 24), and the rows of the project's own, which signoff runs after the locked rows, end with the runts bench's two runs of about 20 minutes. signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | Coarse codes at 0, +-8, +-16 fF, largest error (`codes_typical`) | at most 2 codes | 1 | typ | A |
 | Wrong signs, non-monotonic steps (`sign`, `monotonic`) | 0 | 0 and 0 | every corner | A |
-| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 38 to 41 codes | every corner | A |
+| Full scale, before trim (`full_scale_low`, `full_scale_high`) | 28 to 52 codes | 33 to 39 codes | every corner | A |
 | Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.37 us | slow | A |
 | Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
 | Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
-| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | 26.3 uW (analog 15.9, logic 10.4 of which 2.0 is the charge of the logic's input pins), code 20 in both halves | typ | A |
+| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | no figure: the bench's channel half stopped (26.3 uW on the ring before this issue, 677af1b) | typ | A |
 | Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.08 us worst (slow, 100 us ramp); 6.1 us at the worst crossing | every corner; crossings | A; B |
-| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg worst (fast); 69.2 deg at the worst crossing | every corner; crossings | A; B |
+| Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg worst; 69.2 deg at the worst crossing | every corner; crossings | A; B |
 | Model against transistors (`model_agreement`) | at most 2 codes | not built yet | | |
 | Input-referred noise, fine (`model_noise`, stretch) | at most 0.3 fF rms | not built yet | | |
 | Logic bench, reset test, flow rows | | not built yet | | |
@@ -52,42 +53,46 @@ The transfer bench's coarse codes from -16 to +16 fF in 4 fF steps (ideal -40 -3
 
 | Corner | Codes | Largest error |
 |---|---|---|
-| typ | -41 -30 -20 -10 0 10 20 30 41 | 1 |
-| slow | -38 -28 -19 -9 0 9 19 28 38 | 2 |
-| fast | -41 -30 -20 -10 0 10 20 30 41 | 1 |
-| ss_bcs_lowv_hot | -39 -29 -19 -10 0 9 19 29 39 | 1 |
+| typ | -39 -29 -19 -10 0 9 19 29 39 | 1 |
+| slow | -39 -29 -19 -10 0 10 19 29 38 | 2 |
+| fast | -37 -27 -18 -9 0 9 18 27 36 | 4 |
+| ss_bcs_lowv_hot | -33 -25 -16 -8 0 8 16 25 33 | 7 |
 
-Code 0 is one LSB wide and code 1 begins within 0.25 to 0.75 LSB at every corner (ring codes bench below), so what is left is a full-scale error of -5 % at slow and up to +2.5 % at typ and fast. At slow that puts +-16 and +-12 fF two codes from ideal, one more than the one-code target set for every corner. The design notes ("Full scale 5 % low at slow") trace it to ib_ring following the supply through vref. The full-scale rows hold with a wide margin.
+Code 0 is 1.00 to 1.31 LSB wide and code 1 begins within 0.53 to 0.66 LSB at every corner (ring codes bench below), so what is left is full-scale error. The ring sized for matching runs 9 % slower at fast and 15 % slower at ss_bcs_lowv_hot than before (123.5 and 111.4 MHz against 136.2 and 130.6 MHz), which puts full scale at 36 to 37 and 33 codes there. The full-scale rows hold, but the one-code target set for every corner is missed at slow, fast and ss_bcs_lowv_hot (`signoff/pending`, transfer_one_code).
 
 Rows of the project's own:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| `code1_begin`, window at which code 1 begins | 0.25 to 0.75 LSB | 0.625 typ, 0.625 slow, 0.376 fast, 0.376 ss_bcs_lowv_hot | A |
-| `code0_width`, from where code -1 ends to where code 1 begins | at most 1.5 LSB | 1.25, 1.25, 0.75, 0.75 | A |
-| `code_narrowest` and `code_widest`, codes over two ring periods | 0.5 to 1.5 LSB | 0.75 to 1.25 typ, 1.00 slow, 0.75 to 1.50 fast, 0.75 to 1.25 ss_bcs_lowv_hot | A |
-| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 1.008 typ, 0.946 slow, 0.995 fast; 0.770 at ss_bcs_lowv_hot (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | A |
-| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 15, 16, 17 at typ and fast; 14, 15, 16 at slow | A |
+| `code1_begin`, window at which code 1 begins | 0.25 to 0.75 LSB | 0.594 typ, 0.656 slow, 0.532 fast, 0.532 ss_bcs_lowv_hot | A |
+| `code0_width`, from where code -1 ends to where code 1 begins | at most 1.5 LSB | 1.189, 1.312, 1.065, 1.002 | A |
+| `code_narrowest` and `code_widest`, codes 1 to 10 | 0.5 to 1.5 LSB | 0.874 to 1.126 typ, 0.749 to 1.251 slow, 0.937 to 1.188 fast, 0.876 to 1.188 ss_bcs_lowv_hot | A |
+| `ring_match`, mismatch samples with every step within 0.5 to 1.5 of their mean | at least 38 of 40 | 40 of 40 at slow (steps 0.572 to 1.460 of the mean), 40 of 40 at typ (0.813 to 1.251) | A |
+| `ring_match_sigma`, sigma of f_ring over its mean | at most 3 % | 2.21 % at slow (mean 58.4 MHz), 1.69 % at typ (86.0 MHz) | A |
+| `runts`, conversions that read more than one code from both codes around an edge of n0 | 0 | 0 at typ and ss_bcs_lowv_hot (9 and 5 on the buffer before the fix, d6ec3d3) | A |
+| `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 0.992 typ, 0.937 slow, 1.008 fast; 0.548 at ss_bcs_lowv_hot (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | A |
+| `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ and slow; 13, 14, 15 at fast; 12, 13, 14 at ss_bcs_lowv_hot | A |
 | `ring_phases`, remainders by five at +6.0 to +7.6 fF | 5 | 5 at every corner | A |
 | `cycle_converts` | 1 | 1 | A |
 | `bias_live` | 1 | 1 at every corner, crossing and ramp | A, B |
 | `core_offset`, systematic offset of the drawn core | at most 0.5 fF | 0.020 fF worst | A |
-| `runts`, conversions that read more than one code from both codes around an edge of n0, with the close swept in 0.5 ps steps | 0 | 0 at typ and ss_bcs_lowv_hot (9 and 5 before the fix, on d6ec3d3); 0 at fast, and no figure at slow, where ngspice stopped the sweep (design notes, "The runts sweep stopped at slow") | D |
 
-The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias, and converts windows of set lengths from -4 to +20 LSB in quarter-LSB steps, where an LSB is the ring's stage delay at that corner (1.107 ns at typ, 1.723 ns at slow, 0.735 ns at fast). Its widths are quarter-LSB steps apart. No code inside the sweep was missing at any corner, and no longer window read a smaller code. Run A predates the runt fix below, which changed the ring's buffers. On the fixed buffers (run C) the bench gives code1_begin 0.625 LSB, code0_width 1.250 LSB and codes from 0.749 to 1.251 LSB at typ, and 0.376, 0.753 and 0.749 to 1.252 LSB at ss_bcs_lowv_hot, the figures of run A at both corners. At fast (e4344bb, same circuits and bench) it gives 0.376, 0.752 and 0.750 to 1.251 LSB, where run A read a widest code of 1.50. Slow has not been rerun on them.
+The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias. Runs without the logic first find where code -1 and codes 1 to 11 begin, to a sixteenth of an LSB, where an LSB is the ring's stage delay at that corner. One run with the logic then converts two windows around each of those boundaries, 7/64 LSB apart, and the rows are judged on those conversions alone, so each width covers one whole ring period (codes 1 to 10) to within about 0.11 LSB. A boundary that falls outside its two windows stops the bench. The same bench at trims 4'b0000 and 4'b1111 (run C) met every row at every corner.
 
-The runts bench (benches/runts.sp) holds the same blocks. It finds where n0's rising and falling edges are read, from the frozen level of ring_clk in windows driven by the fixture's controls, then converts 51 windows 0.5 ps apart across each edge through the logic's decode. A runt on ring_clk that both counters take reads ten codes high, and before the fix 9 windows at typ and 5 at ss_bcs_lowv_hot, in bands of about 5 and 3 ps at n0's falling edge, read 15 for 5 or 6 (design notes, "A runt on ring_clk read ten codes high"). `make runts-all` runs the bench at every corner one after another and records the results in doc/runts.rst.
+The ring match bench (benches/ring_match.sp) runs the ring at its bias at trim 4'b1000 with the kit's mismatch on, 40 fixed seeds at slow and at typ, and times the ten steps of one period at the buffers' triggers, where the cut freezes the readout. Each sample must have every step within 0.5 to 1.5 of its own mean step, and the sigma of f_ring over its mean is a row of its own.
 
-The fine code at +8 fF (ideal 40) lies between 37 and 42 at all ten crossings of the corners (run B), inside the 28 to 52 of the full-scale rows, and the cycle deck converted at every one of them.
+The runts bench (benches/runts.sp) holds the same blocks as the ring codes bench. It finds where n0's rising and falling edges are read, from the frozen level of ring_clk in windows driven by the fixture's controls, then converts 61 windows 0.5 ps apart across each edge through the logic's decode. A runt on ring_clk that both counters take reads ten codes high. Before the buffer was changed, 9 windows at typ and 5 at ss_bcs_lowv_hot, in bands of about 5 and 3 ps at n0's falling edge, read 15 for 5 or 6 (design notes, "A runt on ring_clk read ten codes high"). `make runts-all` runs the bench at every corner and records the results in doc/runts.rst.
 
-The code sweeps at typical (`make sweep-coarse` and `make sweep-fine`, doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst, tree 7a19169) step the input by exactly one LSB, so they show where each input landed rather than how wide each code is, and a code narrower than a step can be passed over. On the ring of 7a19169 the coarse sweep passed over eight even codes that the ring bins bench measured at 0.82 LSB. They have not been rerun on the present ring, whose codes the ring codes bench measures directly. A code counts as missing only where its measured width is zero.
+The fine code at +8 fF (ideal 40) lies between 37 and 42 at all ten crossings of the corners (run B, on the ring before its sources were sized for matching), inside the 28 to 52 of the full-scale rows, and the cycle deck converted at every one of them. The crossings have not been rerun on the present ring.
+
+The code sweeps at typical (`make sweep-coarse` and `make sweep-fine`, doc/code_sweep_coarse.rst and doc/code_sweep_fine.rst, tree 7a19169) step the input by exactly one LSB, so they show where each input landed rather than how wide each code is, and a code narrower than a step can be passed over. They have not been rerun on the present ring, whose codes the ring codes bench measures directly. A code counts as missing only where its measured width is zero.
 
 Block figures, from the ring and startup benches of run A:
 
 | Block | Figure |
 |---|---|
-| Ring oscillator | 90.5 MHz at typ (trim 4'b1000), 58.2 MHz at slow, 136.2 MHz at fast; 67.5 and 110.2 MHz at trim 4'b0000 and 4'b1111 (typ); ten codes a period |
-| Bias | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA at typ |
+| Ring oscillator | 87.3 MHz at typ (trim 4'b1000), 59.6 MHz at slow, 123.5 MHz at fast, 111.4 MHz at ss_bcs_lowv_hot; 65.4 and 105.9 MHz at trim 4'b0000 and 4'b1111 (typ); ten codes a period |
+| Bias | ib_comp_p and ib_comp_n 1.02 uA, ib_ring 2.00 uA at typ (run of 677af1b; the bias is unchanged) |
 
 ## Layout
 
