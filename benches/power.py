@@ -273,6 +273,11 @@ vmeter_i supply_i {INPUT_RAIL} 0
 .control
 set num_threads=1
 {inlined(ROOT / 'benches/channel_transient.sp')}
+
+* Cap the step at 1 ns in this half
+* On the ring sized for matching, 2 ns and 1.9 ns steps stopped at the first
+* comparator edge (timestep too small at inp, 6.51 us, typ), and 1 ns ran through.
+set channel_step=1n
 save i(vmeter_a) i(vmeter_d) i(vmeter_i) v(supply_a) v(supply_d) v(supply_i) v(vddd) {' '.join(recorded)}
 + v(code_7) v(code_6) v(code_5) v(code_4) v(code_3) v(code_2) v(code_1) v(code_0)
 tran 5n {END} 0 $channel_step

@@ -270,7 +270,7 @@ Testbenches and logic
 ---------------------
 
 Power bench stopped at a comparator edge on the matched ring
-   In CI on 3b4f75a the power bench's channel half stopped with "timestep too small" at the node inp, 6.51 us into its period at typ, so the power rows had no figure. It ran through on the ring of 677af1b with the same settings. Copies of that half with trtol 2 stopped at 6.01 us; copies with a 1.9 ns and a 1 ns largest step were still running when this was written, and the cause is not yet known.
+   In CI on 3b4f75a the power bench's channel half stopped with "timestep too small" at the node inp, 6.51 us into its period at typ, so the power rows had no figure. It ran through on the ring of 677af1b with the same settings. Copies of that half with trtol 2 stopped at 6.01 us and with a 1.9 ns largest step at 6.51 us; with a 1 ns step it ran through (16.14 uW analog, code 19). The power bench's channel half now caps its step at 1 ns. The whole bench has not been rerun with it, and the cause of the stall is not known.
 
 Time-dependent sensor capacitor stopped the simulation
    A capacitor written as ``C='270f + ... time ...'`` stopped the channel benches at the first time point ("timestep too small", node ``ecneg#branch``), although it ran with ideal blocks. The transfer bench now switches 2 fF steps through resistors that move from 10 Ohm to 10 TOhm over 10 ns while ``rst`` holds the node at 0 V, and the offset bench runs each conversion as a transient of its own with ``alterparam`` and ``reset``, which keep the mismatch sample.
