@@ -32,7 +32,7 @@ The channel benches simulate the drawn core from its extraction (capacitance onl
 | D | `signoff sim signoff/vettle.toml runts` at each corner, recorded by `scripts/runts_record.py` (doc/runts.rst) | 667cd6c |
 | E | `signoff sim signoff/vettle.toml ring` at each corner (design notes, the ring bench's table) | a380e12 |
 
-Run A gave SIGNOFF PASS for the core. The channel's power bench stopped in its channel half at typ ("timestep too small" at the node inp, 6.51 us in), so the power rows have no figure on this tree, and every other row of the channel was met or is listed in `signoff/pending`. The run took about 60 minutes on 8 cores: the channel benches ran about a quarter slower on the matched ring and the new buffers (the transfer bench about 30 CPU minutes a corner against 24), and the rows of the project's own, which signoff runs after the locked rows, end with the runts bench's two runs of about 20 minutes. signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
+Run A gave SIGNOFF PASS for the core. The channel's power bench stopped in its channel half at typ ("timestep too small" at the node inp, 6.51 us in), so the power rows have no figure on this tree (abb1927 caps that half's step at 1 ns, see the power row), and every other row of the channel was met or is listed in `signoff/pending`. The run took about 60 minutes on 8 cores: the channel benches ran about a quarter slower on the matched ring and the new buffers (the transfer bench about 30 CPU minutes a corner against 24), and the rows of the project's own, which signoff runs after the locked rows, end with the runts bench's two runs of about 20 minutes. signoff's table says "met on the schematic" for the channel rows because the bias, start driver, ring and cells are schematics; the core inside them is its extraction. The sign-off runs every unrestricted row at typ, slow, fast and the project's corner ss_bcs_lowv_hot (ss MOS, bcs passives, 1.08 V, 85 C), a crossing kept as a corner.
 
 | Specification row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Run A gave SIGNOFF PASS for the core. The channel's power bench stopped in its c
 | Strobe to reset complete, fine range, +8 fF (`conversion_time`) | at most 8 us | 5.37 us | slow | A |
 | Zero-g offset within +-6 fF, coarse (`offset_coarse`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
 | Zero-g offset within +-6 fF, fine (`offset_fine`) | at least 38 of 40 | 40 of 40 at -40 C and at 85 C | slow | A |
-| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | no figure: the bench's channel half stopped (26.3 uW on the ring before this issue, 677af1b) | typ | A |
+| Average power, +8 fF coarse (`power`, `power_stretch`) | at most 75 uW, goal 50 uW | no figure in run A: the bench's channel half stopped. With its step capped at 1 ns (abb1927) a copy of that half ran through, 16.14 uW analog and code 19; the whole bench has not been rerun (26.3 uW on the ring before this issue, 677af1b) | typ | A |
 | Bias start-up, 1 us and 100 us ramps (`bias_startup`) | at most 8 us | 6.08 us worst (slow, 100 us ramp); 6.1 us at the worst crossing | every corner; crossings | A; B |
 | Phase margin of the vref/R_r loop (`loop_stability`) | at least 45 deg | 71.1 deg worst; 69.2 deg at the worst crossing | every corner; crossings | A; B |
 | Model against transistors (`model_agreement`) | at most 2 codes | not built yet | | |
