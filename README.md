@@ -68,7 +68,7 @@ Rows of the project's own:
 | `code0_width`, from where code -1 ends to where code 1 begins | at most 1.5 LSB | 1.189, 1.312, 1.065, 1.002 | A |
 | `code_narrowest` and `code_widest`, codes 1 to 10 | 0.5 to 1.5 LSB | 0.874 to 1.126 typ, 0.749 to 1.251 slow, 0.937 to 1.188 fast, 0.876 to 1.188 ss_bcs_lowv_hot | A |
 | `ring_match`, mismatch samples with every step within 0.5 to 1.5 of their mean | at least 38 of 40 | 40 of 40 at slow (steps 0.572 to 1.460 of the mean), 40 of 40 at typ (0.813 to 1.251) | A |
-| `ring_match_sigma`, sigma of f_ring over its mean | at most 3 % | 2.21 % at slow (mean 58.4 MHz), 1.69 % at typ (86.0 MHz) | A |
+| `ring_match_sigma`, sigma of f_ring over its mean | at most 3 % | 2.21 % at slow (mean 58.4 MHz), 1.69 % at typ (86.0 MHz); ring alone; with ib_ring from the bias block the row is missed at slow | A |
 | `runts`, conversions that read more than one code from both codes around an edge of n0 | 0 | 0 at typ and ss_bcs_lowv_hot (9 and 5 on the buffer before the fix, d6ec3d3) | A |
 | `ring_law`, ln(f15/f0)/ln(1.625) over the trim codes | at least 0.9 | 0.992 typ, 0.937 slow, 1.008 fast; 0.548 at ss_bcs_lowv_hot (pending; three recorded attempts reached 0.956 on 753e340, a ring not kept, design notes) | A |
 | `odd_even`, codes at +6.0, +6.4 and +6.8 fF | odd and even | 14, 15, 16 at typ and slow; 13, 14, 15 at fast; 12, 13, 14 at ss_bcs_lowv_hot | A |
@@ -79,7 +79,7 @@ Rows of the project's own:
 
 The ring codes bench (benches/ring_codes.sp) runs the window gate, the ring and the logic's decode (the RTL in Icarus) at the corner's bias. Runs without the logic first find where code -1 and codes 1 to 11 begin, to a sixteenth of an LSB, where an LSB is the ring's stage delay at that corner. One run with the logic then converts two windows around each of those boundaries, 7/64 LSB apart, and the rows are judged on those conversions alone, so each width covers one whole ring period (codes 1 to 10) to within about 0.11 LSB. A boundary that falls outside its two windows stops the bench. The same bench at trims 4'b0000 and 4'b1111 (run C) met every row at every corner.
 
-The ring match bench (benches/ring_match.sp) runs the ring at its bias at trim 4'b1000 with the kit's mismatch on, 40 fixed seeds at slow and at typ, and times the ten steps of one period at the buffers' triggers, where the cut freezes the readout. Each sample must have every step within 0.5 to 1.5 of its own mean step, and the sigma of f_ring over its mean is a row of its own.
+The ring match bench (benches/ring_match.sp) runs the ring on a bench copy of ib_ring (vdda over a kit rhigh), so the bias block's mismatch is not included, at trim 4'b1000 with the kit's mismatch on, 40 fixed seeds at slow and at typ, and times the ten steps of one period at the buffers' triggers, where the cut freezes the readout. Each sample must have every step within 0.5 to 1.5 of its own mean step, and the sigma of f_ring over its mean is a row of its own.
 
 The runts bench (benches/runts.sp) holds the same blocks as the ring codes bench. It finds where n0's rising and falling edges are read, from the frozen level of ring_clk in windows driven by the fixture's controls, then converts 61 windows 0.5 ps apart across each edge through the logic's decode. A runt on ring_clk that both counters take reads ten codes high. Before the buffer was changed, 9 windows at typ and 5 at ss_bcs_lowv_hot, in bands of about 5 and 3 ps at n0's falling edge, read 15 for 5 or 6 (design notes, "A runt on ring_clk read ten codes high"). `make runts-all` runs the bench at every corner and records the results in doc/runts.rst.
 
@@ -128,10 +128,10 @@ The second builds everything from source and runs the tests and the whole sign-o
 |---|---|---|
 | vdda, vssa | supply | Bias, start driver, bridges and comparators, 1.08 to 1.32 V |
 | vddd, vssd | supply | Ring oscillator, interface cells and logic, same rail as vdda |
-| inp, inn | analog | Sense nodes, to the sensor's electrodes (proof mass at vssa) |
+| inp, inn | analog | Sense nodes, to the sensor's electrodes (proof mass at vssa). A larger capacitance on inp than on inn gives a positive code. |
 | vref | analog in | vdda/2 from an outside divider of 2 x 100 kOhm |
 | clk | in | 8 MHz |
-| strobe | in | 125 kHz sample strobe, asynchronous to clk |
+| strobe | in | 125 kHz sample strobe, asynchronous to clk. High for longer than one clk period (125 ns at 8 MHz). |
 | rst_n | in | Asynchronous logic reset, active low |
 | range | in | 0 coarse, 1 fine, captured on the rising strobe edge |
 | trim[3:0] | in | Ring current scale 1 + (k - 8)/32, captured on the rising strobe edge; 4'b1000 is untrimmed |
